@@ -8,6 +8,11 @@
 
 .include benches/lib/loop_copy.spice
 
+* Blocks of the loop that a configuration may not supply; signoff drops the copies it does supply
+.include cells/bias.spice
+.include cells/ota_cds.spice
+.include cells/cds.spice
+
 * supplies and levels
 Vdd vdd 0 {vdd}
 Vhigh high 0 {vdd}
