@@ -47,6 +47,18 @@ gates: $(SEQUENCER_BUILD)/sequencer_gates.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Run the crossing corners, outside sign-off
+# CROSSINGS_CELLS points the blocks at another copy of cells/, CROSSINGS_OUT moves the runs.
+CROSSINGS_CELLS ?= cells
+CROSSINGS_OUT ?= build/crossings
+CROSSING_CORNERS := ff_1v71_85c,slow,ss_1v71_m40c_rc_low,ff_1v89_85c_rc_high
+
+.PHONY: crossings
+
+crossings: setup
+	signoff sim crossings/crossings.toml frame pm_integrator pm_cds --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j 2 -D cells=$(CROSSINGS_CELLS) --out $(CROSSINGS_OUT)
+
 # Build the co-simulation library
 # vlnggen names its output after a .v source and, given only .sv sources,
 # writes a file called ".so" and exits 0 even when Verilator fails. The rule
@@ -88,6 +100,21 @@ sequencer-dev: cosim gates
 	ngspice -b benches/dev/sequencer_gates.sp > build/dev/sequencer/sequencer_gates.log 2>&1 \
 	    || { tail -20 build/dev/sequencer/sequencer_gates.log; exit 1; }
 	grep -E "^(sequencer_gates:|idd_ua)" build/dev/sequencer/sequencer_gates.log
+
+# Run the sequencer's testbench, reset test and flow
+# SEQUENCER_RUNS moves their run folders away from other runs.
+SEQUENCER_RUNS ?= $(SEQUENCER_BUILD)
+
+.PHONY: sequencer-bench sequencer-reset sequencer-flow
+
+sequencer-bench:
+	$(PYTHON) -m mazer.sequencer_bench --work $(SEQUENCER_RUNS)/bench
+
+sequencer-reset:
+	$(PYTHON) -m mazer.sequencer_reset --work $(SEQUENCER_RUNS)/reset
+
+sequencer-flow:
+	$(PYTHON) -m mazer.sequencer_flow --work $(SEQUENCER_RUNS)/flow
 
 clean:
 	rm -rf $(SEQUENCER_BUILD)

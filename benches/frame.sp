@@ -25,7 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(clk) v(xdut.out_int) v(vref) v(in)
++ v(xdut.xint.xamp.fold1) v(xdut.xint.xamp.fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
 tran 0.2n $&tstop 0 0.5n
 wrdata frame.txt v(out) v(valid) v(clk) v(xdut.out_int) v(vref) v(in)
++ v(xdut.xint.xamp.fold1) v(xdut.xint.xamp.fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
 .endc
 .end

@@ -4,6 +4,11 @@ import numpy as np
 
 HOLD_BAND_V = 0.25e-3
 LEAD_S = 1e-9
+FOLDS = {
+    "int": ["v(xdut.xint.xamp.fold1)", "v(xdut.xint.xamp.fold2)"],
+    "cds": ["v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"],
+}
+COLUMNS = ["v(out)", "v(valid)", "v(clk)", "v(xdut.out_int)", "v(vref)", "v(in)"] + FOLDS["int"] + FOLDS["cds"]
 
 
 class FrameError(ValueError):
@@ -58,6 +63,13 @@ def held_frames(time, out, valid, clock, vdd, band=HOLD_BAND_V):
     return frames
 
 
+def column(data, name):
+    """One waveform of the bench's table, which must be there."""
+    if name not in data:
+        raise FrameError(f"no column {name}")
+    return data[name]
+
+
 def parse_current(text):
     """A current such as 500n, 1u or 0, in amperes."""
     scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -75,10 +87,12 @@ def frame_figures(data, schedule, vdd):
     """Figures of the frame bench from its waveforms and its photocurrent schedule.
 
     The first frame after reset is skipped. Frames at 0, 500 nA and 1 uA give the
-    steps, the hold time and the integrator's swing; frames above 1 uA are overload,
-    reported against the dark frame together with the frame after them.
+    steps, the hold time, the integrator's swing and the highest voltage of each
+    amplifier's folding nodes; frames above 1 uA are overload, reported against
+    the dark frame together with the frame after them.
     """
-    frames = held_frames(data["time"], data["v(out)"], data["v(valid)"], data["v(clk)"], vdd)
+    frames = held_frames(column(data, "time"), column(data, "v(out)"), column(data, "v(valid)"),
+                         column(data, "v(clk)"), vdd)
     if len(frames) < len(schedule):
         raise FrameError(f"{len(frames)} VALID pulses for {len(schedule)} frames")
     amperes = currents(schedule)
@@ -101,17 +115,27 @@ def frame_figures(data, schedule, vdd):
         result["step_1u_v"] = frames[first[1e-6]]["held_v"] - zero
         result["hold_ns"] = min(frames[index]["hold_s"] for index in normal) * 1e9
         time = data["time"]
+        out_int = column(data, "v(xdut.out_int)")
+        vref = column(data, "v(vref)")
+        folds = {amplifier: [column(data, name) for name in names] for amplifier, names in FOLDS.items()}
         lows, highs, vref_moves = [], [], []
+        fold_highs = {amplifier: [] for amplifier in FOLDS}
         for index in normal:
             cycle2, cycle8 = frames[index]["cycle2_s"], frames[index]["cycle8_s"]
             window = (time >= cycle2 - 32 * (cycle8 - cycle2) / 6) & (time <= cycle2)
-            lows.append(data["v(xdut.out_int)"][window].min())
-            highs.append(data["v(xdut.out_int)"][window].max())
+            lows.append(out_int[window].min())
+            highs.append(out_int[window].max())
             hold = (time >= cycle2) & (time <= cycle8)
-            vref_moves.append(np.ptp(data["v(vref)"][hold]) * 1e3)
+            vref_moves.append(np.ptp(vref[hold]) * 1e3)
+            for amplifier, waves in folds.items():
+                fold_highs[amplifier].extend(wave[window].max() for wave in waves)
         result["out_int_low_v"] = min(lows)
         result["out_int_high_v"] = max(highs)
         result["vref_hold_mv"] = max(vref_moves)
+
+        # highest fold node of each amplifier
+        for amplifier, values in fold_highs.items():
+            result[f"fold_{amplifier}_high_v"] = float(max(values))
 
     # overload and recovery
     for index in overload:
@@ -120,7 +144,7 @@ def frame_figures(data, schedule, vdd):
         if overload[-1] + 1 < len(amperes):
             after = overload[-1] + 1
             result[f"recovery_{schedule[after]}_v"] = frames[after]["held_v"] - zero
-        result["in_peak_v"] = float(data["v(in)"].max())
+        result["in_peak_v"] = float(column(data, "v(in)").max())
     return result
 
 
@@ -139,7 +163,7 @@ def main(argv=None):
     if not vdd > 0:
         raise SystemExit("SIGNOFF_VDD is not set")
     print(f"reading {folder / 'frame.txt'}", flush=True)
-    data = table(folder / "frame.txt", ["v(out)", "v(valid)", "v(clk)", "v(xdut.out_int)", "v(vref)", "v(in)"])
+    data = table(folder / "frame.txt", COLUMNS)
     for name, value in frame_figures(data, args.schedule, vdd).items():
         print(f"{name} = {value:.6g}")
 

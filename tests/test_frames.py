@@ -62,11 +62,24 @@ def test_no_clock_fails():
         held_frames(time, out, valid, np.zeros_like(clock), VDD)
 
 
+FOLD_NODES = ["v(xdut.xint.xamp.fold1)", "v(xdut.xint.xamp.fold2)",
+              "v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"]
+
+
 def frame_data(held):
     time, out, valid, clock = frame_waveform(held, settle_ns=40)
-    return {"time": time, "v(out)": out, "v(valid)": valid, "v(clk)": clock,
+    data = {"time": time, "v(out)": out, "v(valid)": valid, "v(clk)": clock,
             "v(xdut.out_int)": 1.4 - (out - 0.4), "v(vref)": np.full_like(time, 0.5),
             "v(in)": np.full_like(time, 0.5)}
+    for node in FOLD_NODES:
+        data[node] = np.full_like(time, 0.3)
+    return data
+
+
+def add_peak(data, node, frame, volts):
+    """Raise a fold node to `volts` for 2 ns at cycle 16 of the window that `frame` holds."""
+    middle = (frame * 32 + 18) * PERIOD
+    data[node] = np.where(np.abs(data["time"] - middle) < 1e-9, volts, data[node])
 
 
 def test_frame_figures_known_answer():
@@ -94,3 +107,65 @@ def test_frame_figures_need_a_dark_frame():
     data = frame_data([0.4, 0.9, 1.4])
     with pytest.raises(FrameError):
         frame_figures(data, ["0", "500n", "1u"], VDD)
+
+
+# Schedule of the fold tests: frames 1 to 3 are normal, frame 4 is overload
+FOLD_HELD = [0.45, 0.4, 0.9, 1.4, 0.6, 1.39]
+FOLD_SCHEDULE = ["0", "0", "500n", "1u", "2u", "1u"]
+
+
+def fold_figures(peaks):
+    data = frame_data(FOLD_HELD)
+    for node, frame, volts in peaks:
+        add_peak(data, node, frame, volts)
+    figures = frame_figures(data, FOLD_SCHEDULE, VDD)
+    return figures["fold_int_high_v"], figures["fold_cds_high_v"]
+
+
+def test_fold_highs_known_answer():
+    peaks = [("v(xdut.xint.xamp.fold1)", 2, 0.9), ("v(xdut.xint.xamp.fold2)", 3, 1.1),
+             ("v(xdut.xcds.xamp.fold1)", 1, 1.3), ("v(xdut.xcds.xamp.fold2)", 2, 0.7)]
+    assert fold_figures(peaks) == pytest.approx((1.1, 1.3), abs=1e-9)
+
+
+def test_fold_highs_ignore_the_overload_and_the_first_frame():
+    peaks = [("v(xdut.xint.xamp.fold1)", 2, 0.9), ("v(xdut.xint.xamp.fold1)", 4, 1.6),
+             ("v(xdut.xcds.xamp.fold2)", 3, 0.8), ("v(xdut.xcds.xamp.fold2)", 0, 1.5)]
+    assert fold_figures(peaks) == pytest.approx((0.9, 0.8), abs=1e-9)
+
+
+def test_fold_highs_in_both_orders():
+    for first, second in [(0.8, 1.2), (1.2, 0.8)]:
+        for frames in [(1, 3), (3, 1)]:
+            peaks = [("v(xdut.xint.xamp.fold1)", frames[0], first),
+                     ("v(xdut.xint.xamp.fold2)", frames[1], second),
+                     ("v(xdut.xcds.xamp.fold2)", frames[0], first),
+                     ("v(xdut.xcds.xamp.fold1)", frames[1], second)]
+            assert fold_figures(peaks) == pytest.approx((1.2, 1.2), abs=1e-9)
+
+
+def test_fold_highs_are_not_swapped_between_amplifiers():
+    peaks = [("v(xdut.xint.xamp.fold2)", 2, 0.6), ("v(xdut.xcds.xamp.fold1)", 2, 1.2)]
+    assert fold_figures(peaks) == pytest.approx((0.6, 1.2), abs=1e-9)
+
+
+@pytest.mark.parametrize("node", FOLD_NODES)
+def test_missing_fold_column_fails(node):
+    data = frame_data(FOLD_HELD)
+    del data[node]
+    with pytest.raises(FrameError):
+        frame_figures(data, FOLD_SCHEDULE, VDD)
+
+
+def test_garbled_fold_header_fails(tmp_path):
+    from mazer.frames import COLUMNS
+    from mazer.readings import ReadingError, table
+    rows = "\n".join(f"{index}e-9 " + " ".join(["0.5"] * len(COLUMNS)) for index in range(3))
+    good = tmp_path / "good.txt"
+    good.write_text(" ".join(["time"] + COLUMNS) + "\n" + rows + "\n")
+    assert list(table(good, COLUMNS)) == ["time"] + COLUMNS
+    garbled = tmp_path / "garbled.txt"
+    header = ["time"] + [name.replace("fold2", "fold3") for name in COLUMNS]
+    garbled.write_text(" ".join(header) + "\n" + rows + "\n")
+    with pytest.raises(ReadingError):
+        table(garbled, COLUMNS)

@@ -34,6 +34,11 @@ Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 Cpd vpd in 2p
 Rpd vpd in 1g
 
+* photodiode junction, 5 um square
+* rs_int is given in ohm um2 (24 ohm here). The kit's default is scaled for an area in m2,
+* so with the area in um2 it leaves picoohms in series and ngspice loses the current.
+Xpd in vpd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20 rs_int=600
+
 * ADC input
 Cadc out 0 2p
 
