@@ -1,10 +1,10 @@
 * Mazer-Lux integrator
 
 .subckt integrator in vref out_int sum suma trim5 trim4 trim3 trim2 trim1 trim0 int_in int_park int_rst int_fb
-+ int_gnd int_ped vbn vbnc vbp vbpc vdd vss
++ int_gnd int_ped vbp vbpc vdd vss
 
 * amplifier
-Xamp vref suma out_int vbn vbnc vbp vbpc vdd vss ota_int
+Xamp vref suma out_int vbp vbpc vdd vss ota_int
 
 * fixed part of Cf, code 32 at 1.00 pF
 XCF0 l out_int sky130_fd_pr__cap_mim_m3_1 W=13.12 L=13.12  $ half of the 0.704 pF fixed part
@@ -14,56 +14,66 @@ XCF1 l out_int sky130_fd_pr__cap_mim_m3_1 W=13.12 L=13.12  $ half of the 0.704 p
 XCJ sum ped_plate sky130_fd_pr__cap_mim_m3_1 W=10.58 L=10.58  $ 0.23 pF adds about 0.40 V of pedestal on 1 pF
 
 * phase drivers
-XNIN1 in_b int_in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter, drives the dummy and the second inverter
+XNIN1 in_b int_in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPIN1 in_b int_in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 XNIN2 in_g in_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, edges near 0.1 ns on the largest switch gate
 XPIN2 in_g in_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNIN3 in_d in_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
+XPIN3 in_d in_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 
-XNPARK1 park_b int_park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter, drives the dummy and the second inverter
+XNPARK1 park_b int_park vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPPARK1 park_b int_park vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 XNPARK2 park_g park_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, edges near 0.1 ns on the largest switch gate
 XPPARK2 park_g park_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNPARK3 park_d park_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
+XPPARK3 park_d park_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 
-XNRST1 rst_b int_rst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter, drives the dummy and the second inverter
+XNRST1 rst_b int_rst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPRST1 rst_b int_rst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 XNRST2 rst_g rst_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, edges near 0.1 ns on the largest switch gate
 XPRST2 rst_g rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNRST3 rst_d rst_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
+XPRST3 rst_d rst_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 
-XNFB1 fb_b int_fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter, drives the dummy and the second inverter
+XNFB1 fb_b int_fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPFB1 fb_b int_fb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
-XNFB2 fb_g fb_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, edges near 0.1 ns on the largest switch gate
-XPFB2 fb_g fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNFB2 fb_g fb_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second inverter, sized for the wide feedback switch
+XPFB2 fb_g fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2:1 for a symmetric edge
+XNFB3 fb_d fb_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
+XPFB3 fb_d fb_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 
-XNGND1 gnd_b int_gnd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter, drives the dummy and the second inverter
+XNGND1 gnd_b int_gnd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPGND1 gnd_b int_gnd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 XNGND2 gnd_g gnd_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, edges near 0.1 ns on the largest switch gate
 XPGND2 gnd_g gnd_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNGND3 gnd_d gnd_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
+XPGND3 gnd_d gnd_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
 
 * pedestal driver, far plate high while int_ped is high
-XNPED1 ped_b int_ped vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum stage ahead of the plate driver
-XPPED1 ped_b int_ped vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
-XNPED2 ped_plate ped_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ swings 0.23 pF in about 1 ns
-XPPED2 ped_plate ped_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2:1 for a symmetric edge
+XNPED1 ped_b int_ped vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stage ahead of the plate driver
+XPPED1 ped_b int_ped vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
+XNPED2 ped_plate ped_b vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low resistance, its noise reaches sum through Cj
+XPPED2 ped_plate ped_b vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ 2:1 for a symmetric edge
 
 * photodiode to summing node
-XSIN in in_g sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kohm, carries at most 1 uA
-XDIN sum in_b sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width
+XSIN in in_g sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 kohm carries 1 uA, small to halve the charge it takes from sum on closing
+XDIN sum in_d sum vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half width
 
 * photodiode park
 XSPARK in park_g vref vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kohm, settles the 2 pF photodiode in a few ns
-XDPARK in park_b in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width
+XDPARK in park_d in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width
 
 * reset
 XSRST out_int rst_g sum vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ under 300 ohm at the slow corner
-XDRST sum rst_b sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half width
+XDRST sum rst_d sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half width
 
 * feedback
-XSFB l fb_g sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 450 ohm, zero with 1.28 pF near 280 MHz
-XDFB sum fb_b sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half width
+XSFB l fb_g sum vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about 110 ohm, its thermal noise reaches the int_in sample through 1/beta
+XDFB sum fb_d sum vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half width
 
 * L to ground
 XSGND l gnd_g vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 6 kohm settles L within 1.5 cycles, leaks picoamperes at 85 C
-XDGND l gnd_b l vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width, same length
+XDGND l gnd_d l vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width, same length
 
 * begin generated trim array
 * Written by cells/trim_array.py. Edit the script, not these lines.

@@ -8,7 +8,7 @@ Xbias ibias vbn vbnc vbp vbpc vdd vss bias
 
 * integrator, summing node joined to the amplifier input
 Xint in vref out_int sum sum trim5 trim4 trim3 trim2 trim1 trim0 int_in int_park int_rst int_fb int_gnd int_ped
-+ vbn vbnc vbp vbpc vdd vss integrator
++ vbp vbpc vdd vss integrator
 
 * double sampling, summing node joined to the amplifier input
 Xcds out_int vref out s s cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp vbpc vdd vss cds

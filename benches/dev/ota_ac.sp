@@ -28,7 +28,7 @@ xb6 b6n b6nc b6p b6pc vdd benchbias
 * and a current injector, for the double-injection loop gain. 300 ohm stands for a closed switch.
 
 * ota_int in reset: unity gain through the switch, Cf to ground, Cs to the CDS virtual ground
-xia vref ia_in ia_out b1n b1nc b1p b1pc vdd 0 ota_int
+xia vref ia_in ia_out b1p b1pc vdd 0 ota_int
 cia1 ia_out 0 1.28p
 cia2 ia_out vref 2p
 cia3 ia_out 0 0.3p  $ wiring estimate
@@ -38,7 +38,7 @@ via ia_sum ia_in 0 ac 0
 iia 0 ia_in 0 ac 0
 
 * ota_int integrating, Cf at code 63 against 2.23 pF of photodiode and Cj
-xib vref ib_in ib_out b2n b2nc b2p b2pc vdd 0 ota_int
+xib vref ib_in ib_out b2p b2pc vdd 0 ota_int
 cib1 ib_out ib_sum 1.28p
 rib1 ib_out ib_sum 1g
 cib2 ib_sum 0 2.23p
@@ -48,7 +48,7 @@ vib ib_sum ib_in 0 ac 0
 iib 0 ib_in 0 ac 0
 
 * ota_int integrating, Cf at code 0
-xic vref ic_in ic_out b3n b3nc b3p b3pc vdd 0 ota_int
+xic vref ic_in ic_out b3p b3pc vdd 0 ota_int
 cic1 ic_out ic_sum 0.7p
 ric1 ic_out ic_sum 1g
 cic2 ic_sum 0 2.23p

@@ -17,7 +17,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 * Open loop, differential input swept about VREF
 vdiff inp vref 0
-xint inp vref outint vbn vbnc vbp vbpc vdd 0 ota_int
+xint inp vref outint vbp vbpc vdd 0 ota_int
 cint outint 0 3.6p
 xcds inp vref outcds vbn vbnc vbp vbpc vdd 0 ota_cds
 ccds outcds 0 4p

@@ -20,7 +20,7 @@ xb2 b2n b2nc b2p b2pc vdd benchbias
 
 * Unity-gain followers driven from a quiet source, read at grid points 10 kHz and 1 MHz
 vin in 0 dc 0.5 ac 1
-xint in outint outint b1n b1nc b1p b1pc vdd 0 ota_int
+xint in outint outint b1p b1pc vdd 0 ota_int
 cint outint 0 3.6p
 xcds in outcds outcds b2n b2nc b2p b2pc vdd 0 ota_cds
 ccds outcds 0 4p

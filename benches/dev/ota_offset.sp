@@ -16,7 +16,7 @@ rbias vdd ibias 10meg
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 * Both amplifiers in unity gain
-xint vref outint outint vbn vbnc vbp vbpc vdd 0 ota_int
+xint vref outint outint vbp vbpc vdd 0 ota_int
 xcds vref outcds outcds vbn vbnc vbp vbpc vdd 0 ota_cds
 
 .control

@@ -18,7 +18,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 * Both amplifiers in unity gain, on separate supplies for their currents
 vddi vdd vddint 0
 vddc vdd vddcds 0
-xint vref outint outint vbn vbnc vbp vbpc vddint 0 ota_int
+xint vref outint outint vbp vbpc vddint 0 ota_int
 xcds vref outcds outcds vbn vbnc vbp vbpc vddcds 0 ota_cds
 
 .control

@@ -26,7 +26,7 @@ xb4 b4n b4nc b4p b4pc vdd benchbias
 * at 100 ns, so the inverting input jumps by the full step as it does when the reset switch closes.
 
 * ota_int reset loop, output from 1.4 V down to VREF
-xid vref id_in id_out b1n b1nc b1p b1pc vdd 0 ota_int
+xid vref id_in id_out b1p b1pc vdd 0 ota_int
 cid1 id_out 0 1.28p
 cid2 id_out vref 2p
 cid3 id_out 0 0.3p  $ wiring estimate
@@ -35,7 +35,7 @@ rid id_x id_in 300
 cid4 id_in 0 0.33p  $ Cj and wiring estimate
 
 * ota_int reset loop, output from 0.2 V up to VREF
-xiu vref iu_in iu_out b2n b2nc b2p b2pc vdd 0 ota_int
+xiu vref iu_in iu_out b2p b2pc vdd 0 ota_int
 ciu1 iu_out 0 1.28p
 ciu2 iu_out vref 2p
 ciu3 iu_out 0 0.3p  $ wiring estimate

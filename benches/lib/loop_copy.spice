@@ -15,7 +15,7 @@ Ipd vpd in {ipd}
 Cpd vpd in 2p
 Rpd vpd in 1g
 Xint in vref out_int sum suma high high high high high high int_in int_park int_rst int_fb int_gnd int_ped
-+ vbn vbnc vbp vbpc vdd 0 integrator
++ vbp vbpc vdd 0 integrator
 Xcds out_int vref out s sa cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp vbpc vdd 0 cds
 Cload out 0 2p
 Cwire_out_int out_int 0 30f
