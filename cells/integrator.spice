@@ -37,10 +37,10 @@ XPRST3 rst_d rst_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 
 XNFB1 fb_b int_fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPFB1 fb_b int_fb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
-XNFB2 fb_g fb_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second inverter, sized for the wide feedback switch
-XPFB2 fb_g fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2:1 for a symmetric edge
-XNFB3 fb_d fb_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
-XPFB3 fb_d fb_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
+XNFB2 fb_g fb_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ second inverter, sized for the wide feedback switch
+XPFB2 fb_g fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2:1 for a symmetric edge
+XNFB3 fb_d fb_g vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ third inverter, the dummy's complement lags the switch gate
+XPFB3 fb_d fb_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
 
 XNGND1 gnd_b int_gnd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter
 XPGND1 gnd_b int_gnd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
@@ -68,8 +68,8 @@ XSRST out_int rst_g sum vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2
 XDRST sum rst_d sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half width
 
 * feedback
-XSFB l fb_g sum vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about 110 ohm, its thermal noise reaches the int_in sample through 1/beta
-XDFB sum fb_d sum vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half width
+XSFB l fb_g sum vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ about 55 ohm, its thermal noise reaches the int_in sample through 1/beta
+XDFB sum fb_d sum vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ half width
 
 * L to ground
 XSGND l gnd_g vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 6 kohm settles L within 1.5 cycles, leaks picoamperes at 85 C
