@@ -3,30 +3,35 @@
 .subckt ota_cds inp inn out vbn vbnc vbp vbpc vdd vss
 
 * Input pair
-XM1 fold1 inn tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=56 as=62 pd=405.6 ps=446.2  $ 0.066 uA/sq, weak inversion keeps VSG near 1.1 V at slow
-XM2 fold2 inp tail tail sky130_fd_pr__pfet_01v8 W=400 L=1.5 nf=20 ad=56 as=62 pd=405.6 ps=446.2  $ 600 um2 for a 0.34 mV share of the offset
-XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=7 ad=22.6 as=22.6 pd=162.26 ps=162.26  $ 35 uA, seven bias references, gm for the hold settling
+XM1 fold1 inn tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ 0.012 uA/sq, VSG near 1.03 V at slow leaves the tail 0.12 V of margin
+XM2 fold2 inp tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ 600 um2 for a 0.34 mV share of the offset
+
+* Tail
+* The tail is drawn at L = 0.7 against the L = 0.5 bias reference. Its copy then
+* stays within 4% over the corners, where an L = 0.5 tail falls 10% at slow and
+* pushes the sink ratio out of its window.
+XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.7 nf=10 ad=28 as=34 pd=202.8 ps=243.4  $ 25 uA, five times the bias reference
 
 * Folding sinks
-XM4 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 W=84 L=8 nf=6 ad=11.76 as=15.96 pd=85.68 ps=114.28  $ 25 uA, long for matching, W trimmed for the longer L
-XM5 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 W=84 L=8 nf=6 ad=11.76 as=15.96 pd=85.68 ps=114.28  $ 25 uA
+XM4 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 W=111 L=8 nf=6 ad=15.54 as=21.09 pd=112.68 ps=150.28  $ 33 uA, 1.32 to 1.35 times the tail
+XM5 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 W=111 L=8 nf=6 ad=15.54 as=21.09 pd=112.68 ps=150.28  $ 33 uA, long for matching
 
 * Cascodes
-XM6 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=4 ad=3.36 as=5.16 pd=25.12 ps=37.72  $ 7.5 uA, wide to keep the folding pole high
-XM7 first vbnc fold2 vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=4 ad=3.36 as=5.16 pd=25.12 ps=37.72  $ 7.5 uA
-XM8 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16  $ 7.5 uA
-XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16  $ 7.5 uA
+XM6 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 20 uA at 0.16 uA/sq, wide to keep the folding pole high
+XM7 first vbnc fold2 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 20 uA
+XM8 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 20 uA at 0.21 uA/sq
+XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 20 uA
 
 * Wide-swing mirror load
-XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=17 L=1.2 nf=2 ad=2.38 as=4.93 pd=17.56 ps=35.16  $ 0.53 uA/sq, small so its pole stays above the auto-zero crossover
-XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=17 L=1.2 nf=2 ad=2.38 as=4.93 pd=17.56 ps=35.16  $ longer L would cost margin at the fast corner
+XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.12 ps=67.72  $ 0.56 uA/sq, small so its pole stays above the auto-zero crossover
+XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.12 ps=67.72  $ longer L would raise VSG and take XM6's margin at slow
 
 * Output stage
-XM12 out first vss vss sky130_fd_pr__nfet_01v8 W=66 L=0.5 nf=6 ad=9.24 as=12.54 pd=67.68 ps=90.28  $ 66 uA near weak inversion
-XM13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=234 L=0.5 nf=13 ad=35.46 as=35.46 pd=255.94 ps=255.94  $ 66 uA, output pole for the auto-zero margin
+XM12 out first vss vss sky130_fd_pr__nfet_01v8 W=52 L=0.5 nf=4 ad=7.28 as=11.18 pd=53.12 ps=79.72  $ 51 uA near weak inversion
+XM13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=10 ad=25.2 as=30.6 pd=182.8 ps=219.4  $ 51 uA, output pole for the auto-zero margin
 
 * Miller compensation
-XR1 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero just left of the auto-zero crossover at the fast corner
+XR1 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero in the left half plane above the auto-zero crossover
 XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=41.7 L=41.7  $ 3.5 pF, kept for the hold noise
 
 .ends ota_cds

@@ -12,7 +12,7 @@ The folding sinks of ota_cds were first drawn at W = 100 um, L = 8 um against a 
 
 ## Kit clamp diode on the bench photodiode
 
-A sky130_fd_pr__diode_pw2nd_05v5 clamp from IN to VPD was added to the bench photodiode, so that an overload would not drive IN far above the supply. In the whole-circuit frame deck at tt (schematic) the integrator then ramped from reset to the rail with no photocurrent, as if about 2 uA left the summing node, and the same frame without the diode held OUT_INT flat at 1.437 V. An operating-point check of the diode alone in the same corner header showed no current through it in either direction, so the model is not being evaluated as expected in these decks. The cause is not found yet. The clamp was removed from the bench harness, and the overload frames run without it.
+A sky130_fd_pr__diode_pw2nd_05v5 clamp from IN to VPD was added to the bench photodiode, so that an overload would not drive IN far above the supply. In the whole-circuit frame deck at tt (schematic) the integrator then ramped from reset to the rail with no photocurrent, as if about 2 uA left the summing node, and the same frame without the diode held OUT_INT flat at 1.437 V. An operating-point check of the diode alone in the same corner header showed no current through it in either direction. Two causes were found later. A pw2nd diode has its anode in the p-well, which is the substrate, so it cannot sit between IN and VPD at all. The kit's diodes also scale their series resistance rs_int for an area in square metres, so with the area in um2 the default leaves picoohms in series and ngspice loses the current. The bench photodiode now has a sky130_fd_pr__diode_pd2nw_05v5 junction from IN to VPD, 5 um square, with rs_int given in ohm um2 (benches/dev/photodiode_junction.sp checks it alone), and the frame bench prints IN's peak under overload as in_peak_v.
 
 ## Overload frames in the frame transient
 
@@ -30,12 +30,28 @@ With RST_N low from time zero, the co-simulated sequencer held every output at 0
 
 The first frame bench, in a `signoff run signoff/mazer_lux.toml` on the schematic, gave a hold time of 287 ns at tt and 270 ns at the slow corner, against the 300 ns row. Just before sample 2 in the 1 uA frame, OUT was still 3.85 mV short of its final value, a lag left from tracking the integrator's ramp, and it then settled with a time constant of about 30 ns. Two causes set that time constant: ota_cds's first-stage gm was low, and its 4.8 kohm nulling resistor put the zero below the track and hold crossovers, which slows the closed-loop pole. The charge that cds_trk injects at sample 2 was only about 0.03 mV. The tail of ota_cds was raised from 25 to 35 uA, the nulling resistor cut to 3.6 kohm, and the mirror, cascodes and output stage resized to keep the phase margin, which brought the hold to 340, 326 and 343 ns at tt, slow and fast in the frame bench of the `signoff run` that `.ci/run` made on a clean clone (schematic).
 
-## Noise above the row, three attempts
+## Noise above the row, three attempts on a faulty estimate
 
-The committed cells give 0.4681 nA rms at 27 C and 0.4882 nA rms at 85 C against the 0.4 nA row (schematic, `signoff run signoff/mazer_lux.toml` at tt). At 85 C the integration term is 0.31 mV, the auto-zero term 0.22 mV, the sample-2 term 0.185 mV and the hold term 0.244 mV at OUT. All three attempts below ran on the schematic and were then set aside. The cells are back at their committed sizes, and the noise row stays open in signoff/pending.
+These three attempts were judged with a faulty noise estimate. Its integrate and sample-1 decks held int_rst closed, so OUT_INT sat at VREF in unity gain and the photodiode's 2 pF dropped out of the noise gain, and its four terms were added as independent although V(S) at sample 1 carries part of OUT_INT's noise. The figures below are kept as they were measured, and they do not count as attempts on the corrected estimate (next sections).
+
+The committed cells of that time gave 0.4681 nA rms at 27 C and 0.4882 nA rms at 85 C against the 0.4 nA row (schematic, `signoff run signoff/mazer_lux.toml` at tt). At 85 C the integration term is 0.31 mV, the auto-zero term 0.22 mV, the sample-2 term 0.185 mV and the hold term 0.244 mV at OUT. All three attempts below ran on the schematic and were then set aside. The cells are back at their committed sizes, and the noise row stays open in signoff/pending.
 
 1. Larger currents and degenerated sinks. ota_int had a 50 uA tail, an input pair of W = 400 um, L = 0.5 um, 45 uA folding sinks over 1.8 kohm, and Cc = 3.5 pF with 2.7 kohm. ota_cds had 3.3 kohm under its sinks, 2.6 kohm and Cc = 4.5 pF. The bias reference had 80 mV of degeneration to match. Noise was 0.351 nA at 27 C and 0.3731 nA at 85 C, so the row was met. In the whole run, however, the offset row failed with 34 of 60 samples outside and 50.4 mV at the slow corner, and linearity at the slow corner rose from 0.0057% to 0.18%. The supply current was 280 uA. In the slow offset deck OUT_INT was still 49 mV from its final value at sample 1. The integrator had not settled after reset, and that slow settling was not analysed further.
 2. Committed ota_int with 3.3 kohm (W = 0.69 um, L = 6 um) under its sinks, keeping the ota_cds and bias of attempt 1. Noise at 85 C was 0.4063 nA (terms 0.280, 0.171, 0.157 and 0.181 mV). The slow offset deck gave -1.73 to 3.98 mV over 20 samples, one of them outside. Going back to the committed ota_cds with only the degeneration added moved the offset by 0.02 mV, so the compensation change was not the cause; noise rose to 0.4489 nA.
 3. The same degeneration as wide resistors (W = 2.85 um, L = 29.5 um, with five in series in the bias reference). The offset sigma at slow fell from 1.59 to 1.03 mV, which shows that the resistors' mismatch reaches OUT. ota_cds's offset is carried into the baseline once, so its sinks must not add mismatch. The offset was -1.64 to 3.16 mV (one sample outside), and noise at 85 C was 0.4523 nA.
 
 Cause: all four terms are near their shares, and the integration term is the largest. It comes from ota_int's wideband noise, amplified by the photodiode's 2 pF over Cf. The fix that met the row cost settling after reset, and the degeneration that lowers the sinks' noise adds resistor mismatch to ota_cds's offset, which the double sampling does not remove. A later try could degenerate ota_int alone, from a bias branch of its own. The figures of attempt 1 come from a whole `signoff run signoff/mazer_lux.toml` on its cells. Those of attempts 2 and 3 come from `signoff sim` noise runs at tt and 85 C and offset runs at the slow corner with 20 mismatch samples, on the modified cells. The offset row of the whole run is met at the committed sizes.
+
+## Noise on the corrected estimate
+
+The noise bench now takes every switch state from the frame timing table and estimates the four events that set the held output (sample 1, the opening of int_in at cycle 32, sample 2 and the hold), each as one combined node quantity with its gains taken from the circuit. On the first cut it gives 0.544 nA at 27 C and 0.5758 nA at 85 C (terms at 85 C: sample 1 0.411, int_in 0.253, sample 2 0.205, hold 0.237 mV at OUT; g = 1.81 at sample 1 and 1.70 at int_in), from a `signoff sim` noise run at tt on the cells of that commit. The budget shares at 85 C are 0.24, 0.16, 0.13 and 0.15 mV. The attempts below count from this estimate. Each figure comes from a `signoff sim` noise run at tt (27 and 85 C) on the schematic, and each settling figure from an offset run with no mismatch at the corner named.
+
+1. ota_int with a 40 uA tail, an input pair of W = 400 um, L = 0.5 um, and folding sinks of 55 uA over 2.5 kohm, biased from a degenerated reference branch of its own so that ota_cds takes no resistor mismatch. Noise was 0.5118 nA at 27 C and 0.536 nA at 85 C (0.386, 0.206, 0.204 and 0.233 mV). The integrator then missed its settling share, 0.557 mV at slow and 0.735 mV at fast at code 0 (next section).
+2. The same ota_int with its bias lines filtered by MOS capacitors (vbp 32 pF, the sink reference 8 and 4 pF). Noise was 0.5032 nA at 27 C and 0.5255 nA at 85 C (0.382, 0.203, 0.203 and 0.219 mV), and settling came within its share.
+3. The integrator's feedback switch widened from about 110 to 55 ohm, and ota_int's Cc raised from 2.4 to 3.0 pF. Noise was 0.490 nA at 27 C and 0.5097 nA at 85 C. With Cc at 3.0 pF, however, the reset and pedestal steps slewed past sample 1 at the slow corner (settling_mv -0.90 mV at code 0), and at 3.6 pF the same happened at fast (-0.85 mV, noise 0.5028 nA at 85 C). Cc went back to 2.4 pF, and the wider switch alone gives 0.499 nA at 27 C and 0.5199 nA at 85 C (int_in term 0.189 mV), which the cells keep.
+
+Cause: the sample-1 and hold terms stay the largest, and ota_cds gives half of the first and 95% of the second, most of it from its folding sinks and nulling resistor. ota_int's Cc cannot grow further, because the integrator slews through the reset and pedestal steps just before sample 1, and the tails cannot grow much within the 360 uA supply row (339 uA at tt with the cells of attempt 2).
+
+## Integrator not settled at sample 1
+
+With ota_int's own sink reference and no filtering, the offset bench's settling_mv at code 0 was 0.557 mV at slow and 0.735 mV at fast, against the 0.2 mV share (offset runs with no mismatch, schematic). A transient of the fast offset deck showed that the integrating loop itself had settled by cycle 13.5. What remained was a slow drift of ota_int's input offset while vbp and the sink reference recovered from the reset and pedestal steps. The output stage's drain swings 1.1 V there and kicks vbp through the gate-drain capacitance of its 320 um source device. Ideal 1000 pF capacitors on the sink reference alone brought the fast figure to 0.29 mV, and on vbp alone to 0.065 mV. ota_int now holds vbp with a 32 pF NMOS capacitor (gate on VDD, so the channel stays inverted at every corner) and its sink reference with 8 and 4 pF, all kit devices. settling_mv at code 0 is 0.066 mV at fast and 0.124 mV at slow with those capacitors, and below 0.1 mV with the wider feedback switch of the noise attempts.
