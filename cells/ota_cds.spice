@@ -32,6 +32,6 @@ XM13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=10 ad=25.2 as=30.6 p
 
 * Miller compensation
 XR1 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero in the left half plane above the auto-zero crossover
-XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=41.7 L=41.7  $ 3.5 pF, kept for the hold noise
+XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=37.3 L=37.3  $ 2.8 pF, fast enough to settle the hold at ff with capacitors high
 
 .ends ota_cds

@@ -48,7 +48,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - minor
      - Unselected bits return to VREF, and int_gnd is long-channel.
      - ``offset`` at the fast corner with codes 0 and 63.
-     - Not covered. The offset bench runs code 32 only.
+     - Covered. The offset bench reads codes 0, 32 and 63 in every sample (item 19).
    * - 7
      - A 1 um cds_az at the slow corner puts a pole near 30 MHz inside the auto-zero loop and costs 10 to 15 degrees.
      - minor
@@ -72,4 +72,4 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - minor
      - The bench photodiode has a kit diode beside the current, 2 pF and 1 Gohm.
      - ``frame`` prints the highest IN (``in_peak_v``) over the overload frames.
-     - Not covered. The kit diode did not behave as a diode in the whole-circuit decks, so the overload frames run without it for now.
+     - Partly covered. The bench photodiode now has a pd2nw junction (item 18). IN peaks at 1.556 V at fast and 1.90 V at slow in the frame runs of doc/crossings.md, so the review's 1.7 V target is missed at the slow corner. The figure has no row.

@@ -50,8 +50,27 @@ The noise bench now takes every switch state from the frame timing table and est
 2. The same ota_int with its bias lines filtered by MOS capacitors (vbp 32 pF, the sink reference 8 and 4 pF). Noise was 0.5032 nA at 27 C and 0.5255 nA at 85 C (0.382, 0.203, 0.203 and 0.219 mV), and settling came within its share.
 3. The integrator's feedback switch widened from about 110 to 55 ohm, and ota_int's Cc raised from 2.4 to 3.0 pF. Noise was 0.490 nA at 27 C and 0.5097 nA at 85 C. With Cc at 3.0 pF, however, the reset and pedestal steps slewed past sample 1 at the slow corner (settling_mv -0.90 mV at code 0), and at 3.6 pF the same happened at fast (-0.85 mV, noise 0.5028 nA at 85 C). Cc went back to 2.4 pF, and the wider switch alone gives 0.499 nA at 27 C and 0.5199 nA at 85 C (int_in term 0.189 mV), which the cells keep.
 
-Cause: the sample-1 and hold terms stay the largest, and ota_cds gives half of the first and 95% of the second, most of it from its folding sinks and nulling resistor. ota_int's Cc cannot grow further, because the integrator slews through the reset and pedestal steps just before sample 1, and the tails cannot grow much within the 360 uA supply row (339 uA at tt with the cells of attempt 2).
+4. ota_cds repaired for its margins and sink ratio (see ota_cds tail near triode and sinks below the tail), which raises its own noise because the sinks and mirror load now carry more current against a smaller tail. Noise was 0.4992 nA at 27 C and 0.5276 nA at 85 C (0.384, 0.189, 0.202 and 0.234 mV), the figure of the cells as committed. Its Cc was then raised from 3.5 to 4.5 pF, which gave 0.4806 nA at 27 C and 0.5068 nA at 85 C, but the frame bench's hold time fell to 248.65 ns at slow and 265 ns at fast against the 300 ns row, so Cc stays at 3.5 pF.
+
+Cause: the sample-1 and hold terms stay the largest, and ota_cds gives half of the first and 95% of the second, most of it from its folding sinks and nulling resistor. ota_int's Cc cannot grow further, because the integrator slews through the reset and pedestal steps just before sample 1, and the tails cannot grow much within the 360 uA supply row (340 uA at tt as committed). At 85 C ota_cds's two folding sinks alone give 31% of the sample-1 term and 52% of the hold term. The row stays open in signoff/pending with the committed figure, 0.5276 nA at 85 C.
 
 ## Integrator not settled at sample 1
 
 With ota_int's own sink reference and no filtering, the offset bench's settling_mv at code 0 was 0.557 mV at slow and 0.735 mV at fast, against the 0.2 mV share (offset runs with no mismatch, schematic). A transient of the fast offset deck showed that the integrating loop itself had settled by cycle 13.5. What remained was a slow drift of ota_int's input offset while vbp and the sink reference recovered from the reset and pedestal steps. The output stage's drain swings 1.1 V there and kicks vbp through the gate-drain capacitance of its 320 um source device. Ideal 1000 pF capacitors on the sink reference alone brought the fast figure to 0.29 mV, and on vbp alone to 0.065 mV. ota_int now holds vbp with a 32 pF NMOS capacitor (gate on VDD, so the channel stays inverted at every corner) and its sink reference with 8 and 4 pF, all kit devices. settling_mv at code 0 is 0.066 mV at fast and 0.124 mV at slow with those capacitors, and below 0.1 mV with the wider feedback switch of the noise attempts.
+
+## ota_cds tail near triode and sinks below the tail
+
+ota_cds's tail had 20 mV of margin at the slow corner, and its 25 uA sinks carried 0.66 to 0.84 times the 35 uA tail (op_margin bench, schematic). The input pair went from W = 400 um, L = 1.5 um to W = 800 um, L = 0.75 um, the same area, so its source-gate voltage at slow fell from 1.125 to 1.03 V. The tail went to 25 uA, and the sinks to 33 uA. The tail is drawn at L = 0.7 um against the bias's L = 0.5 um reference, because an L = 0.5 um tail moved 10 to 15% with its drain voltage over the corners and took the sink ratio out of its window. The tail margin at slow is now 120 mV and the sink ratio 1.32 to 1.35. Attempts on the way, each from op_margin, pm_cds or frame runs on the schematic:
+
+- The mirror load left at its old width went to -8 mV of margin at fast, because the cascode branches now carry 20 uA. The load was widened.
+- A tail of the same W/L at L = 1 um gave only 13 uA, because the threshold changes strongly with length.
+- The mirror load at L = 2 um, for less noise, left ota_cds's NMOS cascode 31 mV of margin at slow.
+- A 30 uA tail with 38 uA sinks and a 41 uA output stage cut the fast auto-zero phase margin to 61.2 deg for about 10% more bandwidth, and was set aside.
+- A 4.8 kohm nulling resistor raised the phase margin, but the hold time at tt fell to 287 ns.
+
+The hold time is now the thinnest row: 305.25 ns at tt, 305.75 ns at slow and 318.94 ns at fast (frame runs, schematic), because the auto-zero crossover fell from 16.9 to 10.6 MHz with the smaller tail.
+
+## Planted circuit fault no longer caught
+
+The planted circuit fault was first cds_az at the kit's minimum width, which puts a pole inside the auto-zero loop. With the first ota_cds it cut the auto-zero phase margin at fast to 51.1 deg, under the 55 deg row. With the repaired ota_cds it left 56.0 deg at fast, and at L = 0.5 um and L = 1 um it left 54.9 and 58.9 deg (pm_cds runs on patched copies, schematic), so the row would not catch it reliably. The planted fault is now ota_cds's nulling resistor drawn at a tenth of its length, which leaves 51.1, 53.0 and 46.1 deg at tt, slow and fast.
+
