@@ -31,33 +31,46 @@ save v(out) v(xdut.out_int) v(valid) v(int_park) v(int_rst) v(int_gnd) v(cds_az)
 * Read both ends of the trim range and the middle, keeping this sample's mismatch
 foreach code 0 32 63
   alterparam code=$code
-  reset
-  tran 0.2n $&tstop 0 0.5n
-  meas tran held find v(out) at=$&theld
-  meas tran int1 find v(xdut.out_int) at=$&tsample1
-  meas tran int2 find v(xdut.out_int) at=$&tlater
-  meas tran int3 find v(xdut.out_int) at=$&tlatest
-  meas tran valid_rise when v(valid)=$&half rise=1
 
-  * Read the trim pins as the circuit saw them
-  let word = 0
-  let weight = 32
-  foreach pin trim5 trim4 trim3 trim2 trim1 trim0
-    let word = word + weight*(v($pin)[0] gt half)
-    let weight = weight/2
-  end
+  * Run again when the co-simulated sequencer misses its reset, at most three times.
+  * It was seen once in several hundred runs, and a rerun of the same run restarted.
+  set restarted = 0
+  repeat 3
+    if $restarted eq 0
+      reset
+      tran 0.2n $&tstop 0 0.5n
+      meas tran held find v(out) at=$&theld
+      meas tran int1 find v(xdut.out_int) at=$&tsample1
+      meas tran int2 find v(xdut.out_int) at=$&tlater
+      meas tran int3 find v(xdut.out_int) at=$&tlatest
+      meas tran valid_rise when v(valid)=$&half rise=1
 
-  * Count the reset phases closed while RST_N is low
-  let closed = 0
-  foreach phase int_park int_rst int_gnd cds_az cds_clamp
-    meas tran reset_phase_v find v($phase) at=$&treset
-    let closed = closed + (reset_phase_v gt half)
+      * Read the trim pins as the circuit saw them
+      let word = 0
+      let weight = 32
+      foreach pin trim5 trim4 trim3 trim2 trim1 trim0
+        let word = word + weight*(v($pin)[0] gt half)
+        let weight = weight/2
+      end
+
+      * Count the reset phases closed while RST_N is low
+      let closed = 0
+      foreach phase int_park int_rst int_gnd cds_az cds_clamp
+        meas tran reset_phase_v find v($phase) at=$&treset
+        let closed = closed + (reset_phase_v gt half)
+      end
+      let valid_ns = valid_rise*1e9
+      echo "code $code: trim pins read $&word, $&closed of 5 reset phases closed, first VALID at $&valid_ns ns"
+      if closed eq 5
+        set restarted = 1
+      else
+        echo "sequencer did not restart at code $code, running again"
+      end
+    end
   end
-  let valid_ns = valid_rise*1e9
-  echo "code $code: trim pins read $&word, $&closed of 5 reset phases closed, first VALID at $&valid_ns ns"
 
   * Stop on a sequencer that did not restart
-  if closed lt 5
+  if $restarted eq 0
     echo "sequencer did not restart at code $code"
     quit 1
   end

@@ -23,8 +23,8 @@ XM8 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.3
 XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 20 uA
 
 * Wide-swing mirror load
-XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.12 ps=67.72  $ 0.56 uA/sq, small so its pole stays above the auto-zero crossover
-XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.12 ps=67.72  $ longer L would raise VSG and take XM6's margin at slow
+XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=2.4 nf=8 ad=12.32 as=15.4 pd=90.24 ps=112.8  $ 0.56 uA/sq, 211 um2 so its mismatch stays inside the offset share
+XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=2.4 nf=8 ad=12.32 as=15.4 pd=90.24 ps=112.8  $ the same density as a shorter load, so XM6 keeps its margin at slow
 
 * Output stage
 XM12 out first vss vss sky130_fd_pr__nfet_01v8 W=52 L=0.5 nf=4 ad=7.28 as=11.18 pd=53.12 ps=79.72  $ 51 uA near weak inversion
@@ -32,6 +32,6 @@ XM13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=10 ad=25.2 as=30.6 p
 
 * Miller compensation
 XR1 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero in the left half plane above the auto-zero crossover
-XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=37.3 L=37.3  $ 2.8 pF, fast enough to settle the hold at ff with capacitors high
+XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=41.7 L=41.7  $ 3.5 pF, the auto-zero margin at fast with the larger mirror load
 
 .ends ota_cds

@@ -36,7 +36,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - serious
      - Cj is one 0.23 pF plate, and ota_int stays linear from 0.15 V to VDD - 0.20 V.
      - ``frame`` prints the lowest and highest OUT_INT (``out_int_low_v``, ``out_int_high_v``) at each corner.
-     - Partly covered. At the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.140 V (``out_int_low_v`` of the frame bench in the schematic ``signoff run`` that ``.ci/run`` made), under the 0.15 V floor, while the 500 nA row still holds. The two crossings (ff, 1.71 V, 85 C, capacitors low and ss, 1.71 V, -40 C, capacitors high) have not been run.
+     - Partly covered. At the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.116 V (``out_int_low_v``, frame run at fast), under the 0.15 V floor, while the 500 nA row still holds. At the two crossings with capacitors low it falls to 0.081 and 0.085 V, and at code 53, near the trimmed code there, to 0.230 and 0.235 V (doc/crossings.md). Both crossing figures stand in signoff/pending.
    * - 5
      - At 10 uA OUT_INT clips before sample 1, so the output reads as dark with VALID high.
      - serious
@@ -73,3 +73,79 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - The bench photodiode has a kit diode beside the current, 2 pF and 1 Gohm.
      - ``frame`` prints the highest IN (``in_peak_v``) over the overload frames.
      - Partly covered. The bench photodiode now has a pd2nw junction (item 18). IN peaks at 1.556 V at fast and 1.90 V at slow in the frame runs of doc/crossings.md, so the review's 1.7 V target is missed at the slow corner. The figure has no row.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was then reviewed the same way. Its netlists, benches and noise estimate were read, and its frame, crossing corners and noise decks were run. No wiring fault was found. The findings below changed the noise estimate, the amplifiers and the benches. Every figure in the last two columns comes from the schematic, in ``signoff sim`` runs of the named bench at tt, slow and fast with no mismatch on the cells as committed, unless the entry names another run. The offset row's 20-sample runs are those of the ``signoff run`` that CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 24 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - The noise estimate held int_rst closed while integrating and at sample 1, so OUT_INT sat at VREF in unity gain and the photodiode's 2 pF dropped out of the noise gain. The three earlier noise attempts were judged with these states.
+     - serious
+     - Every switch state is taken from the frame timing table. The attempt count on the noise row restarts with the corrected estimate.
+     - ``tests/test_noise_bench.py``: the event states follow the frame table, the integrating deck centres OUT_INT, and a deck in the reset state would put OUT_INT at VREF.
+     - Covered.
+   * - 12
+     - The frozen-sample terms left out ota_cds's input capacitance and were added as independent, although V(S) at sample 1 carries part of OUT_INT's noise, and the opening of int_in was not counted.
+     - serious
+     - The bench estimates the four events (sample 1, the opening of int_in, sample 2 and the hold), each as one combined node quantity from .noise with its gains measured by ac runs at the same corner (g near 1.75 at sample 1).
+     - ``tests/test_noise.py`` and ``tests/test_noise_bench.py``: known answers for white and slow noise, a factor of 2 and a wrong sign in the combination, the island gains and missing or garbled spectra. The noise row at 27 and 85 C.
+     - Covered. The row itself is missed: 0.4986 nA at 27 C and 0.5295 nA at 85 C against 0.4 nA, after four recorded attempts (doc/failures.md). It stays in signoff/pending.
+   * - 13
+     - ota_cds's tail was 20 mV from triode at the slow corner.
+     - serious
+     - ota_cds's pair widened to W = 800 um, L = 0.75 um at the same area, with a 25 uA tail drawn at L = 0.7 um. Its mirror load, which now carries 20 uA, is drawn at four times the area to keep the offset row. Every device of the bias and both amplifiers keeps at least 50 mV.
+     - The ``op_margin`` bench prints every device's margin at each corner (doc/operating_points.md).
+     - Covered. The least margin is 71 mV, at slow.
+   * - 14
+     - The folding sinks carried less than the tail current, so a fully steered pair turned off a cascode, and ota_cds's fold2 sat at 1.55 V for a cycle after cds_az closed at slow.
+     - serious
+     - ota_int's sinks carry 55 uA against a 40 uA tail from a degenerated reference of their own, and ota_cds's 33 uA against 25 uA.
+     - ``op_margin`` prints ``sink_ratio_int`` and ``sink_ratio_cds``, and ``frame`` prints the highest fold-node voltage of each amplifier (``fold_int_high_v``, ``fold_cds_high_v``).
+     - Covered. The ratios are 1.35 to 1.41 and 1.32 to 1.35. The fold highs are 1.04, 1.21 and 1.27 V for ota_int and 0.79, 0.66 and 1.02 V for ota_cds at tt, slow and fast.
+   * - 15
+     - settling_mv was 0.575 mV at slow and 0.795 mV at fast against its 0.2 mV share.
+     - serious
+     - The frame timing is unchanged. The remainder came from vbp and ota_int's sink reference recovering from the reset and pedestal steps, so ota_int holds them with 32, 8 and 4 pF MOS capacitors.
+     - ``offset`` prints ``settling_mv`` at codes 0, 32 and 63.
+     - Covered. The worst code gives 0.059, 0.092 and 0.061 mV at tt, slow and fast.
+   * - 16
+     - The summing nodes are split across ports, so the drawn integrator could close its highest-impedance node through top-level wiring.
+     - minor
+     - The drawn integrator places sum and suma side by side at the amplifier's gate with no phase line near them.
+     - LVS and the extracted phase margin of the drawn integrator.
+     - Not covered. The integrator is not drawn yet.
+   * - 17
+     - Each dummy turned on one inverter delay before its switch turned off.
+     - minor
+     - A third inverter drives each dummy from a complement of the switch's gate, so the dummy turns on only after the switch turns off.
+     - ``offset`` before and after.
+     - Covered. A copy of the committed cells with each dummy driven from the first inverter again reads 0.541 to 0.915 mV of offset at tt and 0.545 to 0.950 mV at fast over the three codes, against 0.328 to 0.717 and 0.255 to 0.679 mV as committed, so the lagging drive removes about 0.2 mV.
+   * - 18
+     - The bench photodiode had no junction, so IN reached 5.2 V at 10 uA.
+     - minor
+     - A sky130_fd_pr__diode_pd2nw_05v5 junction from IN to VPD, 5 um square, with rs_int given in ohm um2.
+     - ``benches/dev/photodiode_junction.sp`` checks the junction alone. ``frame`` prints ``in_peak_v``.
+     - Covered. IN peaks at 1.73, 1.90 and 1.56 V at tt, slow and fast.
+   * - 19
+     - The offset was read at code 32 only.
+     - minor
+     - The offset bench reads codes 0, 32 and 63 in each mismatch sample, with alterparam and reset keeping the sample's draw.
+     - The offset row at every corner.
+     - Covered.
+   * - 20
+     - The hold time was least at ff, 1.89 V, 85 C with passives high (308.75 ns).
+     - minor
+     - ``make crossings`` runs the frame and both phase-margin benches at the crossings. A smaller Cc in ota_cds settled the hold there but cost the auto-zero phase margin at the locked fast corner once the mirror load grew for the offset, so Cc stays at 3.5 pF.
+     - doc/crossings.md.
+     - Not met. The hold at that crossing is 278.5 ns, which stands in signoff/pending as ``crossing_ff_1v89_85c_rc_high_hold_ns``. CI does not run the crossings.

@@ -23,7 +23,7 @@ Run the crossings from the project's root:
 make crossings
 ```
 
-The target runs `signoff sim` on the frame bench (the whole circuit with its bias and the co-simulated sequencer), `pm_integrator` (ota_int and the integrator) and `pm_cds` (ota_cds and the double-sampling stage) at the four corners above, with no mismatch samples, on two cores. It takes about three minutes. The runs go to `build/crossings`, and `CROSSINGS_OUT` moves them. `CROSSINGS_CELLS` points the blocks at another copy of `cells/`, so that you can compare a change against the cells it replaces.
+The target runs `signoff sim` on the frame bench (the whole circuit with its bias and the co-simulated sequencer), `pm_integrator` (ota_int and the integrator) and `pm_cds` (ota_cds and the double-sampling stage) at the four corners above, with no mismatch samples, on two cores. It takes a few minutes. The runs go to `build/crossings`, and `CROSSINGS_OUT` moves them. `CROSSINGS_CELLS` points the blocks at another copy of `cells/`, so that you can compare a change against the cells it replaces.
 
 `signoff sim` judges each row at the corners it is given. `function_typical` (`frame.step_1u_v` at code 32) is a typical-corner row, so it is printed as missed at every crossing and the target exits with status 1 even when nothing else misses. Read the other rows and the table below to judge a run.
 
@@ -33,36 +33,32 @@ The locked rows judge the steps, the hold time and the phase margins. The frame 
 
 ## Results
 
-All figures are schematic. They come from one run of the command that `make crossings` runs, with `CROSSINGS_CELLS` set to a copy of `cells/` as committed at 16b27c3, before the amplifier rework, and with the bench photodiode junction in the harness. A figure in bold misses its limit.
+All figures are schematic. They come from one run of `make crossings` on the cells as committed with this page, after the amplifier repairs, with the bench photodiode junction in the harness. A figure in bold misses its limit.
 
 | figure | limit | ff_1v71_85c | slow | ss_1v71_m40c_rc_low | ff_1v89_85c_rc_high |
 |---|---|---|---|---|---|
-| frame.step_500n_v | 0.40 to 0.65 V | 0.5923 | 0.4393 | 0.5907 | 0.4401 |
-| frame.step_1u_v | 0.95 to 1.05 V at tt only | 1.1832 | 0.8786 | 1.1807 | 0.8802 |
-| frame.hold_ns | at least 300 ns | 343.26 | 326.17 | 343.25 | 308.75 |
-| frame.out_int_low_v | at least 0.15 V | **0.1004** | 0.4190 | **0.0994** | 0.4510 |
-| frame.out_int_high_v | at most VDD - 0.20 V | 1.4581 | 1.4481 | 1.4764 | 1.4789 |
-| frame.fold_int_high_v | none | 1.5408 | 1.6215 | 1.4724 | 1.6151 |
-| frame.fold_cds_high_v | none | 1.4686 | 1.4497 | 1.5769 | 1.4156 |
-| frame.vref_hold_mv | none | 3.847 | 3.127 | 3.071 | 4.820 |
-| frame.overload_2u_v | none | 1.1528 | 1.1922 | 1.1340 | 1.2404 |
-| frame.overload_5u_v | none | 0.6147 | 0.6167 | 0.6764 | 0.9902 |
-| frame.overload_10u_v | none | 0.1517 | 0.2227 | 0.1338 | 0.5777 |
-| frame.recovery_1u_v | none | 1.1428 | 0.8781 | 1.1791 | 0.8680 |
-| frame.in_peak_v | none | 1.5557 | 1.9012 | 1.9012 | 1.5557 |
-| pm_integrator.reset_deg | at least 55 deg | 73.81 | 89.62 | 76.04 | 88.81 |
-| pm_integrator.signal_deg | at least 55 deg | 88.28 | 99.14 | 90.59 | 96.05 |
-| pm_cds.reset_deg | at least 55 deg | 63.19 | 78.40 | 64.82 | 79.61 |
-| pm_cds.signal_deg | at least 55 deg | 83.98 | 98.75 | 88.49 | 95.53 |
+| frame.step_500n_v | 0.40 to 0.65 V | 0.58978 | 0.43771 | 0.58894 | 0.43774 |
+| frame.step_1u_v | 0.95 to 1.05 V at tt only | 1.1774 | 0.87547 | 1.1771 | 0.87552 |
+| frame.hold_ns | at least 300 ns | 330.02 | 314.87 | 343.3 | **278.5** |
+| frame.out_int_low_v | at least 0.15 V | **0.081371** | 0.37031 | **0.084797** | 0.39073 |
+| frame.out_int_high_v | at most VDD - 0.20 V | 1.436 | 1.4283 | 1.4415 | 1.4635 |
+| frame.fold_int_high_v | none | 0.8688 | 1.2065 | 0.93591 | 1.2791 |
+| frame.fold_cds_high_v | none | 0.96787 | 0.65336 | 0.82986 | 0.62832 |
+| frame.vref_hold_mv | none | 4.0495 | 3.32 | 3.3251 | 4.9325 |
+| frame.overload_2u_v | none | 1.1121 | 1.1736 | 1.1104 | 1.2091 |
+| frame.overload_5u_v | none | 0.68201 | 0.84772 | 0.6653 | 0.88766 |
+| frame.overload_10u_v | none | 0.033467 | 0.34374 | 0.013191 | 0.37682 |
+| frame.recovery_1u_v | none | 1.1774 | 0.87543 | 1.177 | 0.87542 |
+| frame.in_peak_v | none | 1.556 | 1.9015 | 1.9015 | 1.5561 |
+| pm_integrator.reset_deg | at least 55 deg | 85.498 | 79.668 | 81.971 | 90.809 |
+| pm_integrator.signal_deg | at least 55 deg | 98.028 | 112.6 | 101.83 | 107.84 |
+| pm_cds.reset_deg | at least 55 deg | 59.937 | 75.725 | 58.827 | 76.586 |
+| pm_cds.signal_deg | at least 55 deg | 78.362 | 91.84 | 79.717 | 89.725 |
 
 ## Misses
 
-At both corners with capacitors low, the 1 uA frame takes OUT_INT below the 0.15 V floor (0.1004 V at ff_1v71_85c, 0.0994 V at ss_1v71_m40c_rc_low). The frame bench runs at code 32, where Cf is well under 1 pF with capacitors low, so OUT_INT falls by about 18% more than at the trimmed code. A trimmed part uses a code near 51 with capacitors low. A copy of the frame deck at code 53, run at the same two corners on the same cells, gave an OUT_INT low of 0.2460 V at ff_1v71_85c and 0.2469 V at ss_1v71_m40c_rc_low, with steps of 0.9996 and 0.9969 V at 1 uA, so the trimmed part keeps its floor there. The frame bench's own figure still misses, so both misses stand in `signoff/pending` as `crossing_ff_1v71_85c_out_int_low_v` and `crossing_ss_1v71_m40c_rc_low_out_int_low_v`, and the design review's item 4 stays open with them.
+At both corners with capacitors low, the 1 uA frame takes OUT_INT below the 0.15 V floor (0.0814 V at ff_1v71_85c, 0.0848 V at ss_1v71_m40c_rc_low). The frame bench runs at code 32, where Cf is well under 1 pF with capacitors low, so OUT_INT falls by about 18% more than at the trimmed code. A trimmed part uses a code near 52 with capacitors low. A copy of the frame deck at code 53, run at the same two corners on the cells as they stood before ota_cds's last change (its Cc and mirror load, which sit after OUT_INT), gave an OUT_INT low of 0.2296 V at ff_1v71_85c and 0.2352 V at ss_1v71_m40c_rc_low, with steps of 0.9959 and 0.9943 V at 1 uA, so the trimmed part keeps its floor there. The frame bench's own figure still misses, so both misses stand in `signoff/pending` as `crossing_ff_1v71_85c_out_int_low_v` and `crossing_ss_1v71_m40c_rc_low_out_int_low_v`, and the design review's item 4 stays open with them.
 
-## Cases to watch
+At ff_1v89_85c_rc_high the hold time is 278.5 ns against the 300 ns row. ota_cds settles slowest there after sample 2, and the smaller Cc that settled it cost the auto-zero phase margin at the locked fast corner (doc/failures.md, Hold time at the fast-transistor, slow-passive crossing). The miss stands in `signoff/pending` as `crossing_ff_1v89_85c_rc_high_hold_ns`.
 
-- The hold time at ff_1v89_85c_rc_high is 308.75 ns, the least of all corners and 8.75 ns above the row.
-- ota_int's folding nodes reach 1.62 V at slow and ff_1v89_85c_rc_high, 0.09 V under the 1.71 V supply at slow. That pushes the input pair towards triode (Design review of the architecture, Review of the first cut, item 14).
-- With 10 uA of overload, the bench photodiode junction holds IN at 1.56 V at 85 C and 1.90 V at -40 C, where its forward drop is largest.
-- The 1 uA frame after the overload frames reads 3.4% below the first 1 uA frame at ff_1v71_85c (1.1428 against 1.1832 V) and 1.4% below at ff_1v89_85c_rc_high, so the circuit has not fully recovered in one frame at those corners. At slow and ss_1v71_m40c_rc_low the two agree within 0.2%. A frame run at ff_1v71_85c with the junction taken out of a copy of the harness read 1.1374 V after the overload and took IN to 5.35 V, so the junction does not cause the shortfall. At code 53 the frame at ff_1v71_85c reads 0.9976 V after the overload against 0.9996 V, so the shortfall there comes with the deep OUT_INT swing of code 32. The shortfall at ff_1v89_85c_rc_high has not been run at another code.
-- The 10 uA overload frame reads 0.58 V above dark at ff_1v89_85c_rc_high, not near the dark baseline.
+The IN peak under overload reaches 1.90 V at both cold corners, above the 1.7 V that the design review's item 10 aims at. The figure has no row, and it is recorded here to be watched.

@@ -50,9 +50,9 @@ The noise bench now takes every switch state from the frame timing table and est
 2. The same ota_int with its bias lines filtered by MOS capacitors (vbp 32 pF, the sink reference 8 and 4 pF). Noise was 0.5032 nA at 27 C and 0.5255 nA at 85 C (0.382, 0.203, 0.203 and 0.219 mV), and settling came within its share.
 3. The integrator's feedback switch widened from about 110 to 55 ohm, and ota_int's Cc raised from 2.4 to 3.0 pF. Noise was 0.490 nA at 27 C and 0.5097 nA at 85 C. With Cc at 3.0 pF, however, the reset and pedestal steps slewed past sample 1 at the slow corner (settling_mv -0.90 mV at code 0), and at 3.6 pF the same happened at fast (-0.85 mV, noise 0.5028 nA at 85 C). Cc went back to 2.4 pF, and the wider switch alone gives 0.499 nA at 27 C and 0.5199 nA at 85 C (int_in term 0.189 mV), which the cells keep.
 
-4. ota_cds repaired for its margins and sink ratio (see ota_cds tail near triode and sinks below the tail), which raises its own noise because the sinks and mirror load now carry more current against a smaller tail. Noise was 0.4992 nA at 27 C and 0.5276 nA at 85 C (0.384, 0.189, 0.202 and 0.234 mV), the figure of the cells as committed. Its Cc was then raised from 3.5 to 4.5 pF, which gave 0.4806 nA at 27 C and 0.5068 nA at 85 C, but the frame bench's hold time fell to 248.65 ns at slow and 265 ns at fast against the 300 ns row, so Cc stays at 3.5 pF.
+4. ota_cds repaired for its margins and sink ratio (see ota_cds tail near triode and sinks below the tail), which raises its own noise because the sinks and mirror load now carry more current against a smaller tail. Noise was 0.4992 nA at 27 C and 0.5276 nA at 85 C (0.384, 0.189, 0.202 and 0.234 mV). Its Cc was then raised from 3.5 to 4.5 pF, which gave 0.4806 nA at 27 C and 0.5068 nA at 85 C, but the frame bench's hold time fell to 248.65 ns at slow and 265 ns at fast against the 300 ns row. Cc stays at 3.5 pF, and with the larger mirror load of the offset repair (see Offset row missed after the ota_cds repair) noise as committed is 0.4986 nA at 27 C and 0.5295 nA at 85 C (0.388, 0.189, 0.201 and 0.231 mV).
 
-Cause: the sample-1 and hold terms stay the largest, and ota_cds gives half of the first and 95% of the second, most of it from its folding sinks and nulling resistor. ota_int's Cc cannot grow further, because the integrator slews through the reset and pedestal steps just before sample 1, and the tails cannot grow much within the 360 uA supply row (340 uA at tt as committed). At 85 C ota_cds's two folding sinks alone give 31% of the sample-1 term and 52% of the hold term. The row stays open in signoff/pending with the committed figure, 0.5276 nA at 85 C.
+Cause: the sample-1 and hold terms stay the largest, and ota_cds gives half of the first and 95% of the second, most of it from its folding sinks and nulling resistor. ota_int's Cc cannot grow further, because the integrator slews through the reset and pedestal steps just before sample 1, and the tails cannot grow much within the 360 uA supply row (340 uA at tt as committed). At 85 C ota_cds's two folding sinks alone give 31% of the sample-1 term and 52% of the hold term. The row stays open in signoff/pending with the committed figure, 0.5295 nA at 85 C.
 
 ## Integrator not settled at sample 1
 
@@ -68,9 +68,21 @@ ota_cds's tail had 20 mV of margin at the slow corner, and its 25 uA sinks carri
 - A 30 uA tail with 38 uA sinks and a 41 uA output stage cut the fast auto-zero phase margin to 61.2 deg for about 10% more bandwidth, and was set aside.
 - A 4.8 kohm nulling resistor raised the phase margin, but the hold time at tt fell to 287 ns.
 
-The hold time is now the thinnest row: 305.25 ns at tt, 305.75 ns at slow and 318.94 ns at fast (frame runs, schematic), because the auto-zero crossover fell from 16.9 to 10.6 MHz with the smaller tail.
+With Cc at 3.5 pF the hold time became the thinnest row, 305.25 ns at tt, 305.75 ns at slow and 318.94 ns at fast (frame runs, schematic), because the auto-zero crossover fell from 16.9 to 10.6 MHz with the smaller tail.
 
 ## Planted circuit fault no longer caught
 
 The planted circuit fault was first cds_az at the kit's minimum width, which puts a pole inside the auto-zero loop. With the first ota_cds it cut the auto-zero phase margin at fast to 51.1 deg, under the 55 deg row. With the repaired ota_cds it left 56.0 deg at fast, and at L = 0.5 um and L = 1 um it left 54.9 and 58.9 deg (pm_cds runs on patched copies, schematic), so the row would not catch it reliably. The planted fault is now ota_cds's nulling resistor drawn at a tenth of its length, which leaves 51.1, 53.0 and 46.1 deg at tt, slow and fast.
 
+## Hold time at the fast-transistor, slow-passive crossing
+
+With the repaired ota_cds at Cc = 3.5 pF, `make crossings` gave a hold time of 265 ns at ff, 1.89 V, 85 C with resistors and capacitors high, against the 300 ns row (schematic). The 1 uA frame showed OUT 4.4 mV short of its held value at sample 2, decaying with a time constant of about 38 ns, so it entered the 0.25 mV band only 110 ns into the hold. The lag is ota_cds's track-to-hold settling at the crossing, where its weak-inversion gm is lowest and its capacitors highest. Cc at 3.0 pF gave 299.25 ns there, and at 2.8 pF 312.25 ns, with the auto-zero phase margin at 60.07 deg at fast (frame and pm_cds runs, schematic). Cc went to 2.8 pF, at a cost in noise from 0.5276 to 0.5522 nA at 85 C, until the offset row failed (next section). The larger mirror load that mends the offset lowers its pole, and with Cc at 2.8 pF the auto-zero margin at fast fell to 50.74 deg, under the 55 deg row, and at 3.2 pF to 56.88 deg. Cc is back at 3.5 pF, where the margin at fast is 60.41 deg and the hold at the crossing is 278.5 ns. The crossing's hold time stands in signoff/pending as `crossing_ff_1v89_85c_rc_high_hold_ns`, because a faster ota_cds costs either the phase margin at the locked fast corner or supply current beyond the row.
+
+## Offset row missed after the ota_cds repair
+
+With every repair in place and ota_cds's Cc at 2.8 pF, the offset runs with 20 mismatch samples gave -1.70 to 3.96 mV at tt, -1.76 to 3.99 mV at slow and -1.69 to 3.78 mV at fast, five or six of the 60 values outside the 3 mV row (`signoff sim` offset runs, schematic). The same cells with the first ota_cds gave -0.96 to 2.55 mV at tt, and ota_int's degeneration resistors drawn 16 times larger moved the worst value only from 3.96 to 3.64 mV, so the repaired ota_cds was the cause. Its mirror load now carries 20 uA instead of 7.5 uA against a smaller tail, because each sink must carry 1.2 times the tail, so the load's threshold mismatch reaches the input with more than twice the weight. The load was drawn at W = 88 um, L = 2.4 um, four times the area at the same density, which keeps XM6's margin. The offset is then -1.06 to 2.86 mV at tt, -1.08 to 2.84 mV at slow and -1.08 to 2.74 mV at fast, met but with little margin. These runs had Cc at 2.8 pF. At 2.25 times the area the offset still reached 3.23 mV.
+
+
+## Co-simulated sequencer missing its reset between codes
+
+The offset deck reads three codes in one ngspice session, with `reset` between them, and checks that all five phases that reset closes are closed while RST_N is low. In one offset run with 20 mismatch samples at tt (sample 11), the run at code 63 found int_rst and cds_clamp open, and the deck stopped, so the row got no value for that sample. The same deck run again by hand in the same folder restarted at every code, and several hundred earlier runs had restarted, so the miss does not repeat from run to run. Its cause inside the co-simulation is not found. The deck now runs a code again when the sequencer misses its reset, at most three times, and still stops when all three miss. A copy of the deck that always reports a miss at code 32 stopped after three tries, as it must.

@@ -34,14 +34,14 @@ The figures below come from the schematic, in one `signoff sim` run of the op_ma
 | ota_cds | XM1 | input pair | 1034 | 1202 | 901 |
 | ota_cds | XM2 | input pair | 1034 | 1200 | 904 |
 | ota_cds | XM3 | tail | 359 | 120 | 575 |
-| ota_cds | XM4 | folding sink | 157 | 186 | 126 |
+| ota_cds | XM4 | folding sink | 157 | 185 | 126 |
 | ota_cds | XM5 | folding sink | 157 | 188 | 123 |
-| ota_cds | XM6 | NMOS cascode | 327 | 133 | 515 |
+| ota_cds | XM6 | NMOS cascode | 312 | 120 | 499 |
 | ota_cds | XM7 | NMOS cascode | 300 | 364 | 254 |
-| ota_cds | XM8 | PMOS cascode | 742 | 845 | 665 |
+| ota_cds | XM8 | PMOS cascode | 757 | 858 | 681 |
 | ota_cds | XM9 | PMOS cascode | 768 | 612 | 927 |
-| ota_cds | XM10 | mirror load | 165 | 203 | 120 |
-| ota_cds | XM11 | mirror load | 166 | 202 | 122 |
+| ota_cds | XM10 | mirror load | 169 | 205 | 124 |
+| ota_cds | XM11 | mirror load | 169 | 204 | 126 |
 | ota_cds | XM12 | output driver | 428 | 444 | 415 |
 | ota_cds | XM13 | output source | 1221 | 1143 | 1301 |
 
