@@ -23,7 +23,7 @@ No block is drawn yet, so every row is judged on the schematic. The model and th
 | hold_time | frame.hold_ns | at least 300 ns | 318.5 ns | 314.9 ns | 336.9 ns |
 | transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 1.0029 (code 33) | 1.0028 (code 19) | 1.0024 (code 52) |
 | linearity | linearity.nl_pct_fs | at most 0.3% | 0.0030% | 0.0014% | 0.0069% |
-| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | OFF_TT | -1.086 to 2.824 mV | -1.089 to 2.741 mV |
+| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.061 to 2.845 mV | -1.086 to 2.824 mV | -1.089 to 2.741 mV |
 | noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4986 at 27 C, 0.5295 at 85 C (missed) | | |
 | pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 89.4 | 79.7 | 85.4 |
 | pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 103.7 | 112.6 | 97.7 |
