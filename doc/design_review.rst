@@ -112,13 +112,13 @@ The first cut of the whole circuit was then reviewed the same way. Its netlists,
      - serious
      - ota_int's sinks carry 55 uA against a 40 uA tail from a degenerated reference of their own, and ota_cds's 33 uA against 25 uA.
      - ``op_margin`` prints ``sink_ratio_int`` and ``sink_ratio_cds``, and ``frame`` prints the highest fold-node voltage of each amplifier (``fold_int_high_v``, ``fold_cds_high_v``).
-     - Covered. The ratios are 1.35 to 1.41 and 1.32 to 1.35. The fold highs are 1.04, 1.21 and 1.27 V for ota_int and 0.79, 0.66 and 1.02 V for ota_cds at tt, slow and fast.
+     - Covered. The ratios are 1.35 to 1.41 and 1.32 to 1.35. The fold highs are 1.04, 1.21 and 1.27 V for ota_int and 0.84, 0.65 and 1.07 V for ota_cds at tt, slow and fast.
    * - 15
      - settling_mv was 0.575 mV at slow and 0.795 mV at fast against its 0.2 mV share.
      - serious
      - The frame timing is unchanged. The remainder came from vbp and ota_int's sink reference recovering from the reset and pedestal steps, so ota_int holds them with 32, 8 and 4 pF MOS capacitors.
      - ``offset`` prints ``settling_mv`` at codes 0, 32 and 63.
-     - Covered. The worst code gives 0.059, 0.092 and 0.061 mV at tt, slow and fast.
+     - Covered. The worst code gives 0.056, 0.085 and 0.057 mV at tt, slow and fast.
    * - 16
      - The summing nodes are split across ports, so the drawn integrator could close its highest-impedance node through top-level wiring.
      - minor
@@ -130,7 +130,7 @@ The first cut of the whole circuit was then reviewed the same way. Its netlists,
      - minor
      - A third inverter drives each dummy from a complement of the switch's gate, so the dummy turns on only after the switch turns off.
      - ``offset`` before and after.
-     - Covered. A copy of the committed cells with each dummy driven from the first inverter again reads 0.541 to 0.915 mV of offset at tt and 0.545 to 0.950 mV at fast over the three codes, against 0.328 to 0.717 and 0.255 to 0.679 mV as committed, so the lagging drive removes about 0.2 mV.
+     - Covered. With each dummy driven from the first inverter again, the offset over the three codes reads 0.541 to 0.915 mV at tt and 0.545 to 0.950 mV at fast, against 0.328 to 0.717 and 0.255 to 0.679 mV with the lagging drive, so the lagging drive removes about 0.2 mV. Both runs had ota_cds's Cc at 2.8 pF and its smaller mirror load. The committed cells read 0.331 to 0.719 and 0.264 to 0.690 mV.
    * - 18
      - The bench photodiode had no junction, so IN reached 5.2 V at 10 uA.
      - minor
