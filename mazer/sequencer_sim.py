@@ -1,7 +1,9 @@
 """Icarus runs of the sequencer's testbenches."""
 
+import argparse
 import os
 import re
+import sys
 import shutil
 import subprocess
 from pathlib import Path
@@ -63,3 +65,21 @@ def run_icarus(name, top, sources, folder, timeout=300):
     if result.returncode != 0:
         raise SimulationError(f"{name}: vvp exited with {result.returncode}\n{log}")
     return log
+
+
+def bench_main(description, name, top, sources, kind, figure, prefixes):
+    """Run one testbench as a command bench and print its count as a figure."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--work", help="run folder")
+    arguments = parser.parse_args()
+    try:
+        log = run_icarus(name, top, sources, work_folder(kind, arguments.work))
+        value = count(log, figure)
+    except (SimulationError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if line.startswith(prefixes):
+            print(line)
+    print(f"{figure} = {value}")
+    return 0

@@ -1,28 +1,15 @@
 """Reset test of the sequencer, clean and with a register left without reset."""
 
-import os
-import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 from mazer.sequencer_sim import count
+from sequencer_runs import ROOT, copy_project, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/sequencer_ped_unreset.patch"
 
 
-def copy_project(folder):
-    shutil.copytree(ROOT / "rtl", folder / "rtl")
-    shutil.copytree(ROOT / "benches/sequencer", folder / "benches/sequencer")
-
-
 def run_reset_test(folder):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run([sys.executable, "-m", "mazer.sequencer_reset", "--work", str(folder / "run")],
-                            cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
-    print(result.stdout, result.stderr)
+    result = run_module("mazer.sequencer_reset", folder)
     assert result.returncode == 0
     return result.stdout
 

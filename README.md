@@ -35,7 +35,7 @@ No block is drawn yet, so every row is judged on the schematic. The model and th
 | sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | |
 | model_agreement, trimmed_yield | model | at most 1%, at least 99% | no model yet | | |
 
-Every analog figure comes from the schematic, in `signoff sim` runs of each bench at tt, slow and fast on the circuits and benches that this README describes, and the sequencer's figures come from `signoff sim` runs of its three command benches. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The `signoff run` that CI makes repeats all of them. The overload frames of the tt frame run read 1.165, 0.791 and 0.201 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0121 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md).
+Every analog figure comes from the schematic, in `signoff sim` runs of each bench at tt, slow and fast on the circuits and benches that this README describes, and the sequencer's figures come from `signoff sim` runs of its three command benches. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The `signoff run signoff/mazer_lux.toml` that `.ci/run` made on a clean clone repeats all of them and gave the same worst figure for every row. The overload frames of the tt frame run read 1.165, 0.791 and 0.201 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0121 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md).
 
 ## Pins
 
@@ -91,7 +91,7 @@ Both install the Python packages of `requirements.txt` and build the sequencer's
 | noise | .noise at the four sampling events, switches in the frame table's states | in_rms_na, its four terms and the gains g |
 | pm_integrator, pm_cds | ac loop gain broken at the amplifier's inverting input, code 63 | reset_deg, signal_deg |
 | supply | whole frames with the sequencer as synthesised kit cells | idd_ua |
-| op_margin | both amplifiers in unity gain at VREF from the bias cell | margin_<block>_<device>_mv, sink_ratio_int, sink_ratio_cds |
+| op_margin | both amplifiers in unity gain at VREF from the bias cell, run by `signoff sim` only, since no row uses it | margin_<block>_<device>_mv, sink_ratio_int, sink_ratio_cds |
 | sequencer_bench | rtl/sequencer.sv in Icarus against a reference model of the frame timing table, with RST_N asserted and released mid-frame | failures |
 | sequencer_reset | rtl/sequencer.sv in Icarus with RST_N held low | unknown_outputs |
 | sequencer_flow | the kit's stock OpenROAD flow on sky130hd at 16 MHz, routed, slow and fast corners with a 5% derate | violations, setup and hold slacks |

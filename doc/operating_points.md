@@ -2,7 +2,13 @@
 
 Every device of the bias and both amplifiers must stay at least 50 mV out of triode at every corner, and each folding sink must carry 1.2 to 1.5 times its tail current, so that a fully steered input pair never turns off a cascode (Mazer-Lux architecture, Budgets).
 
-The bench `benches/op_margin.sp` checks both rules. It biases the two amplifiers from the bias cell, closes each in unity gain at VREF as in reset and auto-zero, and prints |VDS| - VDSAT of every device as `margin_<block>_<device>_mv` and each sink current over its tail current as `sink_ratio_int` and `sink_ratio_cds`. It runs in `signoff run signoff/mazer_lux.toml` with no row of its own, so its figures are printed and judged by reading them.
+The bench `benches/op_margin.sp` checks both rules. It biases the two amplifiers from the bias cell, closes each in unity gain at VREF as in reset and auto-zero, and prints |VDS| - VDSAT of every device as `margin_<block>_<device>_mv` and each sink current over its tail current as `sink_ratio_int` and `sink_ratio_cds`. It has no row of its own, so `signoff run` leaves it out, and you run it at the three corners with
+
+```
+signoff sim signoff/mazer_lux.toml op_margin --corner tt,slow,fast --samples 0
+```
+
+Its figures are judged by reading them against the two rules.
 
 ## Margins
 
