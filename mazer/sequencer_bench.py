@@ -4,7 +4,8 @@ import sys
 
 from mazer.sequencer_sim import SEQUENCER_RTL, bench_main
 
-SOURCES = ["benches/sequencer/sequencer_model.sv", "benches/sequencer/sequencer_tb.sv", SEQUENCER_RTL]
+SOURCES = ["benches/sequencer/sequencer_names.sv", "benches/sequencer/sequencer_model.sv",
+           "benches/sequencer/sequencer_tb.sv", SEQUENCER_RTL]
 
 
 def main():

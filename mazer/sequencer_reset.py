@@ -4,7 +4,7 @@ import sys
 
 from mazer.sequencer_sim import SEQUENCER_RTL, bench_main
 
-SOURCES = ["benches/sequencer/sequencer_reset_tb.sv", SEQUENCER_RTL]
+SOURCES = ["benches/sequencer/sequencer_names.sv", "benches/sequencer/sequencer_reset_tb.sv", SEQUENCER_RTL]
 
 
 def main():

@@ -3,9 +3,9 @@
 import argparse
 import os
 import re
-import sys
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 SEQUENCER_RTL = "rtl/sequencer.sv"

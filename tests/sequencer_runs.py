@@ -22,3 +22,10 @@ def run_module(module, folder):
                             cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
     print(result.stdout, result.stderr)
     return result
+
+
+def passing_run(module, folder):
+    """Run one command bench that must exit 0, and return what it printed."""
+    result = run_module(module, folder)
+    assert result.returncode == 0
+    return result.stdout

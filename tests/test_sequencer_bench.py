@@ -3,27 +3,21 @@
 import subprocess
 
 from mazer.sequencer_sim import count
-from sequencer_runs import ROOT, copy_project, run_module
+from sequencer_runs import ROOT, copy_project, passing_run, run_module
 
 PATCH = ROOT / "tests/faults/sequencer_shg_late.patch"
 
 
-def run_bench(folder):
-    result = run_module("mazer.sequencer_bench", folder)
-    assert result.returncode == 0
-    return result.stdout
-
-
 def test_clean_sequencer_passes(tmp_path):
     copy_project(tmp_path)
-    assert count(run_bench(tmp_path), "failures") == 0
+    assert count(passing_run("mazer.sequencer_bench", tmp_path), "failures") == 0
 
 
 def test_late_shg_opening_is_caught(tmp_path):
     copy_project(tmp_path)
     assert PATCH.read_text().lower().startswith("deliberate test bug")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
-    output = run_bench(tmp_path)
+    output = passing_run("mazer.sequencer_bench", tmp_path)
     assert count(output, "failures") > 0
     assert "cds_shg and cds_shr switch with no gap" in output
 

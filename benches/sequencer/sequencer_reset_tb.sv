@@ -4,6 +4,8 @@
 
 module sequencer_reset_tb;
 
+  import sequencer_names::*;
+
   localparam real PERIOD = 62.5;
   localparam int COUNT = 12;
 
@@ -31,28 +33,11 @@ module sequencer_reset_tb;
       .valid    (outputs[0])
   );
 
-  function automatic string name(input int index);
-    case (index)
-      11: return "int_in";
-      10: return "int_park";
-      9: return "int_rst";
-      8: return "int_fb";
-      7: return "int_gnd";
-      6: return "int_ped";
-      5: return "cds_az";
-      4: return "cds_trk";
-      3: return "cds_clamp";
-      2: return "cds_shg";
-      1: return "cds_shr";
-      default: return "valid";
-    endcase
-  endfunction
-
   task automatic sample(input string when);
     samples++;
     for (int index = 0; index < COUNT; index++)
       if ($isunknown(outputs[index]) && !unknown[index]) begin
-        $display("sequencer_reset: %s is %b %s", name(index), outputs[index], when);
+        $display("sequencer_reset: %s is %b %s", phase_name(index), outputs[index], when);
         unknown[index] = 1'b1;
       end
   endtask

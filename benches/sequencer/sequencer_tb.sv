@@ -4,6 +4,8 @@
 
 module sequencer_tb;
 
+  import sequencer_names::*;
+
   localparam real PERIOD = 62.5;
   localparam int COUNT = 12;
   localparam int FRAME_HALVES = 64;
@@ -60,23 +62,6 @@ module sequencer_tb;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
-  function automatic string name(input int index);
-    case (index)
-      11: return "int_in";
-      10: return "int_park";
-      9: return "int_rst";
-      8: return "int_fb";
-      7: return "int_gnd";
-      6: return "int_ped";
-      5: return "cds_az";
-      4: return "cds_trk";
-      3: return "cds_clamp";
-      2: return "cds_shg";
-      1: return "cds_shr";
-      default: return "valid";
-    endcase
-  endfunction
-
   // Break-before-make pairs on IN, L, A and P
   function automatic int first(input int pair);
     case (pair)
@@ -122,18 +107,18 @@ module sequencer_tb;
 
     for (int index = 0; index < COUNT; index++)
       if (observed[index] !== expected[index])
-        fail($sformatf("%s is %b, model %b", name(index), observed[index], expected[index]));
+        fail($sformatf("%s is %b, model %b", phase_name(index), observed[index], expected[index]));
 
     for (int pair = 0; pair < PAIRS; pair++) begin
       if (observed[first(pair)] !== 1'b0 && observed[second(pair)] !== 1'b0)
-        fail($sformatf("%s and %s closed together", name(first(pair)), name(second(pair))));
+        fail($sformatf("%s and %s closed together", phase_name(first(pair)), phase_name(second(pair))));
 
       // A partner that closes on the edge where the other opens has no gap.
       // Reset may swap a pair at once, so its assertion is left out.
       if (have_previous && !asserted &&
           ((previous[first(pair)] === 1'b1 && observed[second(pair)] === 1'b1) ||
            (previous[second(pair)] === 1'b1 && observed[first(pair)] === 1'b1)))
-        fail($sformatf("%s and %s switch with no gap", name(first(pair)), name(second(pair))));
+        fail($sformatf("%s and %s switch with no gap", phase_name(first(pair)), phase_name(second(pair))));
     end
 
     if (have_previous) begin

@@ -24,6 +24,8 @@ The run folders are under `build/sequencer/`. Set `SEQUENCER_RUNS` to move them,
 
 The gap check is not applied at the instant RST_N is asserted, because the asynchronous reset moves both partners of a pair at once. The testbench stops with an error, and prints no count, if its stimulus missed a clock level or an output never toggled.
 
+`sequencer_names.sv` names the bits of the output vector for the messages of both testbenches.
+
 ## Reset test
 
 `sequencer_reset_tb.sv` starts with RST_N unknown, drives it low with CLK stopped and then runs eight clock cycles with RST_N still low. It counts the outputs that were ever unknown. `tests/test_sequencer_reset.py` applies `tests/faults/sequencer_ped_unreset.patch`, which leaves int_ped out of reset, and expects a count of one.
