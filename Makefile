@@ -4,6 +4,7 @@
 # make check   runs the tests and the whole sign-off
 # make cosim   builds the d_cosim library of the sequencer (build/sequencer/sequencer_cosim.so)
 # make gates   synthesises the sequencer onto sky130_fd_sc_hd (build/sequencer/sequencer_gates.spice)
+# make layout  draws the integrator with Magic (build/layout/integrator.gds)
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
 
@@ -24,9 +25,9 @@ COSIM_RTL := rtl/sequencer_cosim.sv $(SEQUENCER_RTL)
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup frame check cosim gates test sequencer-dev clean
+.PHONY: all setup frame check cosim gates layout test sequencer-dev clean
 
-all: cosim gates
+all: cosim gates layout
 
 # Install the Python packages and build the sequencer views
 setup:
@@ -36,7 +37,7 @@ setup:
 frame: setup
 	signoff sim signoff/mazer_lux.toml frame --corner tt
 
-check: setup
+check: setup layout
 	$(PYTHON) -m pytest -q tests
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
@@ -46,6 +47,23 @@ gates: $(SEQUENCER_BUILD)/sequencer_gates.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Draw the integrator
+# Magic leaves a batch run with status 0 after a Tcl error, so each rule removes its
+# output first and fails when the script did not write it again.
+LAYOUT_BUILD := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_BUILD)/integrator.gds
+
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT_BUILD)
+	rm -f $@
+	$(MAGIC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/$*.log; exit 1; }
+	test -s $@ || { tail -20 $(LAYOUT_BUILD)/$*.log; exit 1; }
+	grep -E "^$*:" $(LAYOUT_BUILD)/$*.log || true
+
+$(LAYOUT_BUILD)/integrator.gds: $(LAYOUT_BUILD)/ota_int.gds $(LAYOUT_BUILD)/int_core.gds
 
 # Run the crossing corners, outside sign-off
 # CROSSINGS_CELLS points the blocks at another copy of cells/, CROSSINGS_OUT moves the runs.

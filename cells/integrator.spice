@@ -7,8 +7,8 @@
 Xamp vref suma out_int vbp vbpc vdd vss ota_int
 
 * fixed part of Cf, code 32 at 1.00 pF
-XCF0 l out_int sky130_fd_pr__cap_mim_m3_1 W=13.12 L=13.12  $ half of the 0.704 pF fixed part
-XCF1 l out_int sky130_fd_pr__cap_mim_m3_1 W=13.12 L=13.12  $ half of the 0.704 pF fixed part
+XCF0 l out_int sky130_fd_pr__cap_mim_m3_1 W=12.56 L=12.56  $ half of the 0.65 pF fixed part, the drawn wiring adds about 60 fF at code 32
+XCF1 l out_int sky130_fd_pr__cap_mim_m3_1 W=12.56 L=12.56  $ half of the 0.65 pF fixed part
 
 * pedestal plate
 XCJ sum ped_plate sky130_fd_pr__cap_mim_m3_1 W=10.58 L=10.58  $ 0.23 pF adds about 0.40 V of pedestal on 1 pF

@@ -17,6 +17,6 @@ Xcds out_int vref out s s cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp 
 Cwire_out_int out_int vss 30f  $ about 300 um across to the double-sampling stage
 Cwire_sum sum vss 10f  $ short, kept beside the amplifier input
 Cwire_s s vss 10f  $ short, kept beside the amplifier input
-Cwire_vref vref vss 60f  $ pin to both amplifiers, the clamps and the unselected trim bits
+Cwire_vref vref vss 30f  $ pin to the drawn integrator and across to the double-sampling stage
 
 .ends mazer_lux

@@ -1,8 +1,10 @@
 """Production trim procedure."""
 
+import numpy as np
 import pytest
 
-from mazer.trim import TrimError, choose_code, transimpedance_mohm
+from mazer.trim import (ENDS, OutOfRange, TrimError, choose_code, production_reader, transimpedance_mohm,
+                        trim_part, trimmed_yield_pct)
 
 WINDOW_S = 1e-6
 
@@ -66,3 +68,80 @@ def test_out_of_range_fails():
 def test_transimpedance_units():
     assert transimpedance_mohm(0.40, 1.40) == pytest.approx(1.0)
     assert transimpedance_mohm(0.40, 0.90, 0.5e-6) == pytest.approx(1.0)
+
+
+# Trim over a population
+
+def ideal_part(fixed_pf, unit_ff, drift_pct=None):
+    """T/Cf of a part, with a transimpedance drift in % at each supply and temperature."""
+    drift_pct = drift_pct or {}
+
+    def check(code, vdd, temp):
+        return WINDOW_S / (fixed_pf * 1e-12 + code * unit_ff * 1e-15) * (1 + drift_pct.get((vdd, temp), 0) / 100)
+    return check
+
+
+def quiet_tester(check, baseline=0.4):
+    return production_reader(lambda code: check(code, 1.8, 27), baseline, 0.0, np.random.default_rng(1))
+
+
+def test_part_trims_to_the_nearest_code():
+    check = ideal_part(0.70, 9.25)
+    result = trim_part(quiet_tester(check), check)
+    print(result)
+    assert result.code == 32 and result.passed
+    # 0.70 pF and 32 cells of 9.25 fF make 0.996 pF, 0.40% high
+    assert result.errors_pct[(1.71, -40)] == pytest.approx(0.4016, rel=1e-3)
+
+
+def test_part_fails_on_drift_at_one_end():
+    check = ideal_part(0.70, 9.25, {(1.89, 85): 1.2})
+    result = trim_part(quiet_tester(check), check)
+    assert not result.passed
+    assert result.errors_pct[(1.89, 85)] == pytest.approx(1.606, rel=1e-3)
+    assert trim_part(quiet_tester(check), check, ENDS[:3]).passed
+
+
+def test_population_yield():
+    # the third part needs a code above 63, the fourth drifts out at the cold end
+    parts = [ideal_part(0.70, 9.25), ideal_part(0.784, 11.19), ideal_part(0.55, 7.0),
+             ideal_part(0.616, 7.31, {(1.71, -40): -1.8})]
+    results = [trim_part(quiet_tester(check), check) for check in parts]
+    assert [result.code for result in results] == [32, 19, -1, 53]
+    assert trimmed_yield_pct(results) == pytest.approx(50.0)
+
+
+def test_yield_of_no_parts_fails():
+    with pytest.raises(TrimError):
+        trimmed_yield_pct([])
+
+
+def test_reading_noise_reaches_the_readings():
+    check = ideal_part(0.70, 9.25)
+    read = production_reader(lambda code: check(code, 1.8, 27), 0.4, 1e-3, np.random.default_rng(3))
+    zeros = np.array([read(48)[0] for _ in range(2000)])
+    assert zeros.std() == pytest.approx(1e-3, rel=0.1)
+    assert zeros.mean() == pytest.approx(0.4, abs=1e-4)
+
+
+def test_population_trim_fails_on_swapped_readings():
+    check = ideal_part(0.70, 9.25)
+    read = quiet_tester(check)
+    with pytest.raises(TrimError) as error:
+        trim_part(lambda code: read(code)[::-1], check)
+    assert not isinstance(error.value, OutOfRange)
+
+
+def test_population_trim_fails_on_a_missing_reading():
+    check = ideal_part(0.70, 9.25)
+    read = quiet_tester(check)
+    with pytest.raises(TrimError):
+        trim_part(lambda code: None if code == 63 else read(code), check)
+    with pytest.raises(TrimError):
+        trim_part(lambda code: (read(code)[0], None), check)
+
+
+def test_population_trim_fails_on_a_missing_transimpedance():
+    check = ideal_part(0.70, 9.25)
+    with pytest.raises(TrimError):
+        trim_part(quiet_tester(check), lambda code, vdd, temp: float("nan"))

@@ -21,5 +21,5 @@ Cload out 0 2p
 Cwire_out_int out_int 0 30f
 Cwire_sum sum 0 10f
 Cwire_s s 0 10f
-Cwire_vref vref 0 60f
+Cwire_vref vref 0 30f
 .ends loop_copy
