@@ -5,6 +5,8 @@
 # make cosim   builds the d_cosim library of the sequencer (build/sequencer/sequencer_cosim.so)
 # make gates   synthesises the sequencer onto sky130_fd_sc_hd (build/sequencer/sequencer_gates.spice)
 # make layout  draws the integrator with Magic (build/layout/integrator.gds)
+# make plots   runs a typical frame and the noise bench and draws the datasheet's plots into doc/plots
+# make records runs the model at tt, slow and fast and writes doc/records.md with its plots
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
 
@@ -71,7 +73,7 @@ CROSSINGS_CELLS ?= cells
 CROSSINGS_OUT ?= build/crossings
 CROSSING_CORNERS := ff_1v71_85c,slow,ss_1v71_m40c_rc_low,ff_1v89_85c_rc_high
 
-.PHONY: crossings
+.PHONY: crossings plots records
 
 crossings: setup
 	signoff sim crossings/crossings.toml frame pm_integrator pm_cds --corner $(CROSSING_CORNERS) \
@@ -136,3 +138,25 @@ sequencer-flow:
 
 clean:
 	rm -rf $(SEQUENCER_BUILD)
+
+# Draw the datasheet's plots from a typical frame run, a noise run and the layout
+# PLOTS_OUT moves the runs.
+PLOTS_OUT ?= build/plots
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+plots: setup layout
+	signoff sim signoff/mazer_lux.toml frame --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/frame
+	signoff sim signoff/mazer_lux.toml noise --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/noise
+	mkdir -p doc/plots
+	PYTHONPATH=. $(PYTHON) scripts/frame_plot.py $(PLOTS_OUT)/frame/spec/frame/tt/frame.txt doc/plots/frame.png \
+	    --start-us 4.32 --frames 3
+	PYTHONPATH=. $(PYTHON) scripts/snr_plot.py $(PLOTS_OUT)/noise/spec/values.csv doc/plots/snr.png
+	$(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/integrator.gds doc/plots/layout.png --width 1100 --height 340
+
+# Write the model records, outside sign-off
+# RECORDS_OUT moves the runs.
+RECORDS_OUT ?= build/records
+
+records: setup layout
+	signoff sim records/records.toml records --corner tt,slow,fast --samples 0 -j 1 --out $(RECORDS_OUT)
+	$(PYTHON) -m mazer.records --write $(RECORDS_OUT)/spec/records

@@ -20,14 +20,15 @@ Ipd vpd in pwl(0 0
 + {tset + 7*tframe} 10u {tset + 7*tframe + tedge} 1u)
 .csparam tstop={tcycle8 + (8*32 + 1)*tclk}
 
+* The drawn integrator is flat, so its amplifier's nodes carry Magic's names (xamp_fold1)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(valid) v(clk) v(xdut.out_int) v(vref) v(in)
-+ v(xdut.xint.xamp.fold1) v(xdut.xint.xamp.fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
++ v(xdut.xint.xamp_fold1) v(xdut.xint.xamp_fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
 tran 0.2n $&tstop 0 0.5n
 wrdata frame.txt v(out) v(valid) v(clk) v(xdut.out_int) v(vref) v(in)
-+ v(xdut.xint.xamp.fold1) v(xdut.xint.xamp.fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
++ v(xdut.xint.xamp_fold1) v(xdut.xint.xamp_fold2) v(xdut.xcds.xamp.fold1) v(xdut.xcds.xamp.fold2)
 .endc
 .end

@@ -11,7 +11,7 @@ XCF0 l out_int sky130_fd_pr__cap_mim_m3_1 W=12.56 L=12.56  $ half of the 0.65 pF
 XCF1 l out_int sky130_fd_pr__cap_mim_m3_1 W=12.56 L=12.56  $ half of the 0.65 pF fixed part
 
 * pedestal plate
-XCJ sum ped_plate sky130_fd_pr__cap_mim_m3_1 W=10.58 L=10.58  $ 0.23 pF adds about 0.40 V of pedestal on 1 pF
+XCJ sum ped_plate sky130_fd_pr__cap_mim_m3_1 W=10.1 L=10.1  $ 0.21 pF, with about 10 fF of drawn coupling adds 0.40 V of pedestal on 1 pF
 
 * phase drivers
 XNIN1 in_b int_in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ first inverter

@@ -17,8 +17,8 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - With 189 MIM cells of 6.35 fF, code 63 gives 0.957 pF at the fast corner (1.044 MOhm), so the array cannot reach 1.00 MOhm.
      - serious
      - Fixed part of about 0.70 pF as large plates, six bits of 1 to 32 cells of 2 um. Codes near 19, 32 and 51 give 1.00 pF at slow, typical and fast. The trim reads codes 48 and 63 and measures the bits against the plates.
-     - ``transimpedance`` at every corner prints the chosen code and ``rt_mohm``. ``tests/test_trim.py`` trims arrays with plates and cells scaled apart.
-     - Covered, except the array capacitance at codes 0 and 63 at both capacitor corners, which is not a CI run yet.
+     - ``transimpedance`` at every corner prints the chosen code and ``rt_mohm``. ``tests/test_trim.py`` trims arrays with plates and cells scaled apart. The ``model`` bench measures the drawn array at every bit and at the kit's low, typical and high capacitors in each run.
+     - Covered. On the drawn integrator the trim picks codes 33, 20 and 49 at tt, slow and fast, and the transimpedance is 0.9975, 1.0036 and 1.0002 MOhm (``transimpedance`` runs, extracted).
    * - 2
      - The integrator reset inside VALID kicks 1.8 pC through Cs into the 100 ohm VREF, moving OUT by 3 to 10 mV for up to 100 ns.
      - serious
@@ -29,14 +29,14 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - SUM rides (I/Cf)/wu above VREF while ramping, a 1 to 2% gain term that a T/C model misses.
      - serious
      - The model carries the term with wu from an ac run of ota_int at the same corner.
-     - ``model_agreement`` and a planted fault that halves ota_int's Cc.
-     - Not covered. The model and the fault are not built yet.
+     - ``model_agreement`` at every corner. A copy with ota_int's Cc halved was run through the ``model`` bench.
+     - Covered. The model's ramp term is 1.50, 1.54 and 1.38% at tt, slow and fast, and it agrees with the transistors within 0.021, 0.0003 and 0.020% (``model`` runs, extracted integrator). With Cc halved the ramp term fell from 1.27 to 0.64% and the transistors moved by 0.6%, and the model followed within 0.013% (schematic), so that copy fails no row and the planted model fault is another slip (doc/failures.md).
    * - 4
      - At ff, 85 C, 1.71 V with capacitors low, a 0.22 pF Cj resets OUT_INT to 1.33 V and the window ends at 0.17 V, under the floor.
      - serious
      - Cj is one 0.23 pF plate, and ota_int stays linear from 0.15 V to VDD - 0.20 V.
      - ``frame`` prints the lowest and highest OUT_INT (``out_int_low_v``, ``out_int_high_v``) at each corner.
-     - Partly covered. At the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.116 V (``out_int_low_v``, frame run at fast), under the 0.15 V floor, while the 500 nA row still holds. At the two crossings with capacitors low it falls to 0.081 and 0.085 V, and at code 53, near the trimmed code there, to 0.230 and 0.235 V (doc/crossings.md). Both crossing figures stand in signoff/pending.
+     - Partly covered. On the extracted integrator at the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.183 V (``out_int_low_v``, frame run at fast). At the two crossings with capacitors low it falls to 0.1496 and 0.1566 V, so ff_1v71_85c misses the 0.15 V floor by 0.4 mV at the untrimmed code; on the schematic, at code 53 near the trimmed code there, it was 0.230 V (doc/crossings.md). That crossing figure stands in signoff/pending.
    * - 5
      - At 10 uA OUT_INT clips before sample 1, so the output reads as dark with VALID high.
      - serious
@@ -100,7 +100,7 @@ The first cut of the whole circuit was then reviewed the same way. Its netlists,
      - serious
      - The bench estimates the four events (sample 1, the opening of int_in, sample 2 and the hold), each as one combined node quantity from .noise with its gains measured by ac runs at the same corner (g near 1.75 at sample 1).
      - ``tests/test_noise.py`` and ``tests/test_noise_bench.py``: known answers for white and slow noise, a factor of 2 and a wrong sign in the combination, the island gains and missing or garbled spectra. The noise row at 27 and 85 C.
-     - Covered. The row itself is missed: 0.4986 nA at 27 C and 0.5295 nA at 85 C against 0.4 nA, after four recorded attempts (doc/failures.md). It stays in signoff/pending.
+     - Covered. The row itself is missed: 0.4935 nA at 27 C and 0.5239 nA at 85 C against 0.4 nA on the extracted integrator (``noise`` run at tt), after four recorded attempts on the schematic (doc/failures.md). It stays in signoff/pending.
    * - 13
      - ota_cds's tail was 20 mV from triode at the slow corner.
      - serious
@@ -112,19 +112,19 @@ The first cut of the whole circuit was then reviewed the same way. Its netlists,
      - serious
      - ota_int's sinks carry 55 uA against a 40 uA tail from a degenerated reference of their own, and ota_cds's 33 uA against 25 uA.
      - ``op_margin`` prints ``sink_ratio_int`` and ``sink_ratio_cds``, and ``frame`` prints the highest fold-node voltage of each amplifier (``fold_int_high_v``, ``fold_cds_high_v``).
-     - Covered. The ratios are 1.35 to 1.41 and 1.32 to 1.35. The fold highs are 1.04, 1.21 and 1.27 V for ota_int and 0.84, 0.65 and 1.07 V for ota_cds at tt, slow and fast.
+     - Covered. The ratios are 1.35 to 1.41 and 1.32 to 1.35 (``op_margin``, schematic). The fold highs are 0.83, 0.99 and 0.97 V for ota_int and 0.84, 0.68 and 1.05 V for ota_cds at tt, slow and fast (``frame`` runs, extracted integrator).
    * - 15
      - settling_mv was 0.575 mV at slow and 0.795 mV at fast against its 0.2 mV share.
      - serious
      - The frame timing is unchanged. The remainder came from vbp and ota_int's sink reference recovering from the reset and pedestal steps, so ota_int holds them with 32, 8 and 4 pF MOS capacitors.
      - ``offset`` prints ``settling_mv`` at codes 0, 32 and 63.
-     - Covered. The worst code gives 0.056, 0.085 and 0.057 mV at tt, slow and fast.
+     - Covered. The worst code gives 0.056, 0.085 and 0.057 mV at tt, slow and fast (schematic, no mismatch). On the extracted integrator with 20 mismatch samples, ``settling_mv`` spans -0.65 to 0.88, -0.21 to 0.56 and -0.68 to 0.91 mV at tt, slow and fast, and the offset row holds; an extracted run without mismatch was not made.
    * - 16
      - The summing nodes are split across ports, so the drawn integrator could close its highest-impedance node through top-level wiring.
      - minor
      - The drawn integrator places sum and suma side by side at the amplifier's gate with no phase line near them.
      - LVS and the extracted phase margin of the drawn integrator.
-     - Not covered. The integrator is not drawn yet.
+     - Covered. sum and suma are separate ports of the drawn integrator, placed side by side between the amplifier and the core, and LVS matches them. The reset phase margin on the extracted integrator is 83.6, 71.0 and 81.0 deg at tt, slow and fast (``pm_integrator`` in signoff/integrator.toml).
    * - 17
      - Each dummy turned on one inverter delay before its switch turned off.
      - minor

@@ -100,7 +100,7 @@ set devices {
 # Size the capacitors in um
 set unit_um 2
 set plate_um 12.56
-set pedestal_um 10.58
+set pedestal_um 10.1
 
 # Count the switches, the first devices above, whose source and drain face the analog channel
 set switch_count 34
@@ -346,18 +346,17 @@ proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
 }
 
 # Measure the unit and plate cells
-set unit_probe [mim probe_unit $unit_um 0 0]
-set unit_whole [dict get $unit_probe whole]
-set unit_width [expr {[lindex $unit_whole 2] - [lindex $unit_whole 0]}]
-set unit_height [expr {[lindex $unit_whole 3] - [lindex $unit_whole 1]}]
-select cell probe_unit
-delete
-set plate_probe [mim probe_plate $plate_um 0 0]
-set plate_whole [dict get $plate_probe whole]
-set plate_width [expr {[lindex $plate_whole 2] - [lindex $plate_whole 0]}]
-set plate_height [expr {[lindex $plate_whole 3] - [lindex $plate_whole 1]}]
-select cell probe_plate
-delete
+# Place a probe of one side, read its outline and its MIM contact, and remove it again
+proc probe_mim {inst side} {
+    set probe [mim $inst $side 0 0]
+    set whole [dict get $probe whole]
+    select cell $inst
+    delete
+    return [list $probe $whole [expr {[lindex $whole 2] - [lindex $whole 0]}] \
+        [expr {[lindex $whole 3] - [lindex $whole 1]}]]
+}
+lassign [probe_mim probe_unit $unit_um] unit_probe unit_whole unit_width unit_height
+lassign [probe_mim probe_plate $plate_um] plate_probe plate_whole plate_width plate_height
 
 # Lay out the array grid
 set column_step [expr {max([u $column_pitch], $unit_width + [u 4.0])}]

@@ -5,7 +5,7 @@ import numpy as np
 HOLD_BAND_V = 0.25e-3
 LEAD_S = 1e-9
 FOLDS = {
-    "int": ["v(xdut.xint.xamp.fold1)", "v(xdut.xint.xamp.fold2)"],
+    "int": ["v(xdut.xint.xamp_fold1)", "v(xdut.xint.xamp_fold2)"],
     "cds": ["v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"],
 }
 COLUMNS = ["v(out)", "v(valid)", "v(clk)", "v(xdut.out_int)", "v(vref)", "v(in)"] + FOLDS["int"] + FOLDS["cds"]

@@ -277,9 +277,11 @@ def markdown(records, plots):
 These records come from the Python model of the front end (`mazer/model.py`), whose figures are taken from
 block runs at each corner: ac runs of the front end held in its integrating state for the trim array, the
 capacitance on SUM and S and the subtractor's capacitors, and open-loop ac, noise and dc runs of ota_int and
-ota_cds. No figure here comes from a transistor frame. `make records` runs the `records` bench of
-`records/records.toml` at tt, slow and fast and writes this page and its plots. The `model` bench holds the
-model's transimpedance against the transistors' at each corner (the model_agreement row).
+ota_cds. The block runs use the integrator's netlist extracted from its layout (capacitance only), with the
+bias and the double-sampling stage as schematics. No figure here comes from a transistor frame. `make records`
+runs the `records` bench of `records/records.toml` at tt, slow and fast and writes this page and its plots.
+The `model` bench holds the model's transimpedance against the transistors' at each corner (the
+model_agreement row).
 
 ## Summary
 

@@ -13,7 +13,7 @@ from mazer.readings import table  # noqa: E402
 from mazer.vref_load import vref_load  # noqa: E402
 
 COLUMNS = ["v(out)", "v(valid)", "v(clk)", "v(xdut.out_int)", "v(vref)", "v(in)",
-           "v(xdut.xint.xamp.fold1)", "v(xdut.xint.xamp.fold2)",
+           "v(xdut.xint.xamp_fold1)", "v(xdut.xint.xamp_fold2)",
            "v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"]
 FRAME_S = 2e-6
 VREF_SOURCE_V = 0.5
@@ -46,14 +46,15 @@ def plot(path, png, start_us, frames):
     figure.savefig(png, dpi=100)
     print(f"wrote {png}")
 
-    # Report what the last frame drew from VREF
-    last = start + (frames - 1) * FRAME_S
-    load = vref_load(time, data["v(vref)"], VREF_SOURCE_V, VREF_SOURCE_OHM, last, last + FRAME_S)
-    print(f"vref_peak_in_ma = {load['peak_in_a'] * 1e3:.4g}")
-    print(f"vref_peak_out_ma = {load['peak_out_a'] * 1e3:.4g}")
-    print(f"vref_charge_in_pc = {load['charge_in_c'] * 1e12:.4g}")
-    print(f"vref_charge_out_pc = {load['charge_out_c'] * 1e12:.4g}")
-
+    # Report what each plotted frame drew from VREF
+    for index in range(frames):
+        begin = start + index * FRAME_S
+        load = vref_load(time, data["v(vref)"], VREF_SOURCE_V, VREF_SOURCE_OHM, begin, begin + FRAME_S)
+        print(f"frame from {begin * 1e6:.2f} us: "
+              f"vref_peak_in_ma = {load['peak_in_a'] * 1e3:.4g}, "
+              f"vref_peak_out_ma = {load['peak_out_a'] * 1e3:.4g}, "
+              f"vref_charge_in_pc = {load['charge_in_c'] * 1e12:.4g}, "
+              f"vref_charge_out_pc = {load['charge_out_c'] * 1e12:.4g}")
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

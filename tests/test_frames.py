@@ -62,7 +62,7 @@ def test_no_clock_fails():
         held_frames(time, out, valid, np.zeros_like(clock), VDD)
 
 
-FOLD_NODES = ["v(xdut.xint.xamp.fold1)", "v(xdut.xint.xamp.fold2)",
+FOLD_NODES = ["v(xdut.xint.xamp_fold1)", "v(xdut.xint.xamp_fold2)",
               "v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"]
 
 
@@ -123,13 +123,13 @@ def fold_figures(peaks):
 
 
 def test_fold_highs_known_answer():
-    peaks = [("v(xdut.xint.xamp.fold1)", 2, 0.9), ("v(xdut.xint.xamp.fold2)", 3, 1.1),
+    peaks = [("v(xdut.xint.xamp_fold1)", 2, 0.9), ("v(xdut.xint.xamp_fold2)", 3, 1.1),
              ("v(xdut.xcds.xamp.fold1)", 1, 1.3), ("v(xdut.xcds.xamp.fold2)", 2, 0.7)]
     assert fold_figures(peaks) == pytest.approx((1.1, 1.3), abs=1e-9)
 
 
 def test_fold_highs_ignore_the_overload_and_the_first_frame():
-    peaks = [("v(xdut.xint.xamp.fold1)", 2, 0.9), ("v(xdut.xint.xamp.fold1)", 4, 1.6),
+    peaks = [("v(xdut.xint.xamp_fold1)", 2, 0.9), ("v(xdut.xint.xamp_fold1)", 4, 1.6),
              ("v(xdut.xcds.xamp.fold2)", 3, 0.8), ("v(xdut.xcds.xamp.fold2)", 0, 1.5)]
     assert fold_figures(peaks) == pytest.approx((0.9, 0.8), abs=1e-9)
 
@@ -137,15 +137,15 @@ def test_fold_highs_ignore_the_overload_and_the_first_frame():
 def test_fold_highs_in_both_orders():
     for first, second in [(0.8, 1.2), (1.2, 0.8)]:
         for frames in [(1, 3), (3, 1)]:
-            peaks = [("v(xdut.xint.xamp.fold1)", frames[0], first),
-                     ("v(xdut.xint.xamp.fold2)", frames[1], second),
+            peaks = [("v(xdut.xint.xamp_fold1)", frames[0], first),
+                     ("v(xdut.xint.xamp_fold2)", frames[1], second),
                      ("v(xdut.xcds.xamp.fold2)", frames[0], first),
                      ("v(xdut.xcds.xamp.fold1)", frames[1], second)]
             assert fold_figures(peaks) == pytest.approx((1.2, 1.2), abs=1e-9)
 
 
 def test_fold_highs_are_not_swapped_between_amplifiers():
-    peaks = [("v(xdut.xint.xamp.fold2)", 2, 0.6), ("v(xdut.xcds.xamp.fold1)", 2, 1.2)]
+    peaks = [("v(xdut.xint.xamp_fold2)", 2, 0.6), ("v(xdut.xcds.xamp.fold1)", 2, 1.2)]
     assert fold_figures(peaks) == pytest.approx((0.6, 1.2), abs=1e-9)
 
 

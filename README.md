@@ -14,28 +14,29 @@ Mazer-Lux is a switched-capacitor transimpedance front end with correlated doubl
 
 ## Results
 
-No block is drawn yet, so every row is judged on the schematic. The model and the drawn integrator are not built yet, so their rows have no figure. The open items are listed in `signoff/pending`, which CI prints.
+The integrator is drawn (layout/, built by `make layout`), and every row that holds it runs on the netlist that Magic extracts from its layout, capacitance only. The bias and the double-sampling stage are schematics. The open items are listed in `signoff/pending`, which CI prints.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_typical | frame.step_1u_v | 0.95 to 1.05 V (tt) | 1.0122 V | 0.8755 V (code 32, not judged) | 1.1781 V (code 32, not judged) |
-| function_corners | frame.step_500n_v | 0.40 to 0.65 V | 0.5061 V | 0.4377 V | 0.5895 V |
-| hold_time | frame.hold_ns | at least 300 ns | 318.5 ns | 314.9 ns | 336.9 ns |
-| transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 1.0029 (code 33) | 1.0028 (code 19) | 1.0024 (code 52) |
-| linearity | linearity.nl_pct_fs | at most 0.3% | 0.0030% | 0.0014% | 0.0069% |
-| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.061 to 2.845 mV | -1.086 to 2.824 mV | -1.089 to 2.741 mV |
-| noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4986 at 27 C, 0.5295 at 85 C (missed) | | |
-| pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 89.4 | 79.7 | 85.4 |
-| pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 103.7 | 112.6 | 97.7 |
+| function_typical | frame.step_1u_v | 0.95 to 1.05 V (tt) | 1.0077 V | 0.8777 V (code 32, not judged) | 1.1630 V (code 32, not judged) |
+| function_corners | frame.step_500n_v | 0.40 to 0.65 V | 0.5038 V | 0.4388 V | 0.5816 V |
+| hold_time | frame.hold_ns | at least 300 ns | 311.2 ns | 308.3 ns | 327.4 ns |
+| transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 0.9975 (code 33) | 1.0036 (code 20) | 1.0002 (code 49) |
+| linearity | linearity.nl_pct_fs | at most 0.3% | 0.0015% | 0.0031% | 0.0020% |
+| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.940 to 2.136 mV | -1.908 to 2.424 mV | -2.069 to 1.910 mV |
+| noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4935 at 27 C, 0.5239 at 85 C (missed) | | |
+| pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 83.6 | 71.0 | 81.0 |
+| pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 102.0 | 110.1 | 96.3 |
 | pm_cds_reset | pm_cds.reset_deg | at least 55 deg | 69.6 | 75.7 | 60.4 |
-| pm_cds_signal | pm_cds.signal_deg | at least 55 deg | 85.1 | 91.8 | 78.5 |
-| supply_current | supply.idd_ua | at most 360 uA | 340.0 uA | | |
+| pm_cds_signal | pm_cds.signal_deg | at least 55 deg | 85.1 | 91.9 | 78.5 |
+| supply_current | supply.idd_ua | at most 360 uA | 340.4 uA | | |
+| model_agreement | model.rt_agreement_pct | at most 1% | 0.021% | 0.0003% | 0.020% |
+| trimmed_yield (stretch) | model.yield_pct | at least 99% | 100% | 100% | 100% |
 | sequencer_bench | sequencer_bench.failures | 0 | 0 failures | | |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 | 0 unknown outputs | | |
 | sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | |
-| model_agreement, trimmed_yield | model | at most 1%, at least 99% | no model yet | | |
 
-Every analog figure comes from the schematic, in `signoff sim` runs of each bench at tt, slow and fast on the circuits and benches that this README describes, and the sequencer's figures come from `signoff sim` runs of its three command benches. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The `signoff run signoff/mazer_lux.toml` that `.ci/run` made on a clean clone repeats all of them and gave the same worst figure for every row. The overload frames of the tt frame run read 1.165, 0.791 and 0.201 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0121 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md).
+The analog figures come from `signoff sim` runs of each bench at tt, slow and fast on this release, with the integrator extracted from its layout. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, and the reset phase margin of its own row on the extracted netlist (the pm_integrator_reset figures above, from the `signoff sim` runs of that configuration). The sequencer's figures come from `signoff sim` runs of its three command benches before the integrator was drawn, and the logic has not changed since. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The overload frames of the tt frame run read 1.214, 0.852 and 0.287 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0076 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md, schematic). doc/datasheet.md is the user guide, with the electrical table and the plots.
 
 ## Pins
 
@@ -51,7 +52,7 @@ Every analog figure comes from the schematic, in `signoff sim` runs of each benc
 | OUT | output | 0.40 to 1.40 V | held result, 2 pF ADC load |
 | VALID | output | logic | high while OUT is held |
 
-The photodiode's cathode goes to a quiet 1.0 V rail, so the 0.5 V at IN reverse-biases it. OUT rises from a baseline of 0.8 VREF (0.40 V) with the photocurrent and is valid from cycle 2.5 to 7.5 of each 32-cycle frame. An input far above full scale clips the integrator before sample 1 and reads near the dark baseline with VALID high; the next frame is correct again.
+The photodiode's cathode goes to a quiet 1.0 V rail, so the 0.5 V at IN reverse-biases it. OUT rises from a baseline of 0.8 VREF (0.40 V) with the photocurrent and is valid from cycle 2.5 to 7.5 of each 32-cycle frame. An input far above full scale clips the integrator, and the held result then falls as the current rises (0.29 V above dark at 10 uA in the typical frame run, extracted integrator) with VALID high; the next frame is correct again.
 
 ## Blocks
 
@@ -69,7 +70,7 @@ The integrator and the double-sampling stage each bring their summing node out t
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the kit's stock flow under `FLOW_HOME`, Python 3.11, and the sign-off command `signoff`. `signoff` is a tool the project needs: it runs every bench at every corner and judges the figures against `signoff/mazer_lux.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the kit's stock flow under `FLOW_HOME`, Magic and netgen, KLayout, Python 3.11, and the sign-off command `signoff`. `signoff` is a tool the project needs: it runs every bench at every corner and judges the figures against `signoff/mazer_lux.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the frame bench at the typical corner, and prints the held outputs. The second runs the tests and the whole sign-off.
 
@@ -78,7 +79,9 @@ make frame
 make check
 ```
 
-Both install the Python packages of `requirements.txt` and build the sequencer's co-simulation library and gate-level netlist under `build/`. `make check` is the test command that CI runs.
+Both install the Python packages of `requirements.txt`, build the sequencer's co-simulation library and gate-level netlist, and draw the integrator with Magic, all under `build/`. `make check` is the test command that CI runs.
+
+Three more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md.
 
 ## Benches
 
@@ -91,14 +94,15 @@ Both install the Python packages of `requirements.txt` and build the sequencer's
 | noise | .noise at the four sampling events, switches in the frame table's states | in_rms_na, its four terms and the gains g |
 | pm_integrator, pm_cds | ac loop gain broken at the amplifier's inverting input, code 63 | reset_deg, signal_deg |
 | supply | whole frames with the sequencer as synthesised kit cells | idd_ua |
-| op_margin | both amplifiers in unity gain at VREF from the bias cell, run by `signoff sim` only, since no row uses it | margin_<block>_<device>_mv, sink_ratio_int, sink_ratio_cds |
+| model | production trim of the transistors, then the Python model at the same code from ac, noise and dc runs of the blocks at the corner, and 1000 model parts trimmed at 27 C and 1.8 V and checked at the supply and temperature ends | rt_agreement_pct, yield_pct, and the model's parameters (cf_pf, a0_db, wu_mrad_s, cs_pf, cfb_pf, ramp_term_pct and others) |
+| op_margin | both amplifiers in unity gain at VREF from the bias cell, run by `signoff sim --schematic` only, since no row uses it | margin_<block>_<device>_mv, sink_ratio_int, sink_ratio_cds |
 | sequencer_bench | rtl/sequencer.sv in Icarus against a reference model of the frame timing table, with RST_N asserted and released mid-frame | failures |
 | sequencer_reset | rtl/sequencer.sv in Icarus with RST_N held low | unknown_outputs |
 | sequencer_flow | the kit's stock OpenROAD flow on sky130hd at 16 MHz, routed, slow and fast corners with a 5% derate | violations, setup and hold slacks |
 
 Benches feed VREF through 100 ohm, IBIAS as a current with 10 Mohm beside it, and CLK through 100 ohm with 2 ns edges, and load OUT with 2 pF. The photodiode is a current, 2 pF, 1 Gohm and a 5 um square sky130_fd_pr__diode_pd2nw_05v5 junction between VPD and IN. The production trim reads OUT at zero and full-scale current at codes 48 and 63, fits 1/Rt as a straight line in the code, and picks the nearest code to 1.00 MOhm (`mazer/trim.py`).
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1, where cds_az opens and freezes V(out_int) - g V(s), the opening of int_in at cycle 32, which freezes V(out_int) - g' V(sum), sample 2, where cds_trk opens and freezes V(out) - g V(s), and the hold, which reads V(out). Each event's quantity is formed in the deck as one node combination, and .noise runs with every switch in the frame timing table's state just before that event. The gains g and g' come from ac runs of the circuit just after the event, so ota_cds's input capacitance is included (g is near 1.75, not (Cs + Cd)/Cfb = 1.2). Slow noise that two events share cancels in the difference, and ota_cds's own slow noise enters once, as its offset does. Where a state has no DC path, a noiseless 100 Mohm bench resistor closes it, far below the sample rate. The sum is referred to the input at 1.00 MOhm. The noise row is missed: 0.4986 nA at 27 C and 0.5295 nA at 85 C against 0.4 nA, with the terms in doc/noise.md. The first cut gave 0.544 and 0.5758 nA on this estimate, and the figures of 0.468 and 0.488 nA given for it before came from decks that held int_rst closed, which dropped the photodiode's capacitance from the noise gain. doc/failures.md records the attempts.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1, where cds_az opens and freezes V(out_int) - g V(s), the opening of int_in at cycle 32, which freezes V(out_int) - g' V(sum), sample 2, where cds_trk opens and freezes V(out) - g V(s), and the hold, which reads V(out). Each event's quantity is formed in the deck as one node combination, and .noise runs with every switch in the frame timing table's state just before that event. The gains g and g' come from ac runs of the circuit just after the event, so ota_cds's input capacitance is included (g is near 1.75, not (Cs + Cd)/Cfb = 1.2). Slow noise that two events share cancels in the difference, and ota_cds's own slow noise enters once, as its offset does. Where a state has no DC path, a noiseless 100 Mohm bench resistor closes it, far below the sample rate. The sum is referred to the input at 1.00 MOhm. The noise row is missed: 0.4935 nA at 27 C and 0.5239 nA at 85 C against 0.4 nA on the drawn integrator, with the terms in doc/noise.md. The first cut gave 0.544 and 0.5758 nA on this estimate, and the figures of 0.468 and 0.488 nA given for it before came from decks that held int_rst closed, which dropped the photodiode's capacitance from the noise gain. doc/failures.md records the attempts.
 
 The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode at tt, slow and fast.
 
@@ -107,11 +111,13 @@ The crossing corners that the specification's ranges allow (fast and hot at low 
 | folder | contents |
 |---|---|
 | cells/ | hand-written ngspice subcircuits, one block a file |
+| layout/ | the Magic scripts that draw ota_int, the integrator's switches and capacitor array, and the integrator from both |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | sign-off decks, the shared bench harness in benches/lib/, development decks in benches/dev/ |
-| mazer/ | measurement code: trim, line fit, noise integration, frame readings, command benches |
-| scripts/ | the Yosys-to-SPICE converter of the gate-level sequencer |
+| mazer/ | the model of errors and noise, the production trim, measurement code (line fit, noise integration, frame readings, VREF load) and the command benches |
+| scripts/ | the Yosys-to-SPICE converter of the gate-level sequencer, and the scripts that draw the datasheet's frame, noise and layout plots |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| records/ | the configuration of the model records, run by `make records` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | the design review table, the design failure log, the crossing corners, the operating points and the noise terms |
+| doc/ | the datasheet, the design review table, the design failure log, the crossing corners, the operating points, the noise terms and the model records, with their plots in doc/plots/ |

@@ -33,32 +33,32 @@ The locked rows judge the steps, the hold time and the phase margins. The frame 
 
 ## Results
 
-All figures are schematic. They come from one run of `make crossings` on the cells as committed with this page, after the amplifier repairs, with the bench photodiode junction in the harness. A figure in bold misses its limit.
+The integrator is extracted from its layout (capacitance only), and the bias and the double-sampling stage are schematics. The figures come from one run of the `signoff sim` command of `make crossings`, on six cores, on the cells and layout as committed with this page. A figure in bold misses its limit.
 
 | figure | limit | ff_1v71_85c | slow | ss_1v71_m40c_rc_low | ff_1v89_85c_rc_high |
 |---|---|---|---|---|---|
-| frame.step_500n_v | 0.40 to 0.65 V | 0.58978 | 0.43771 | 0.58894 | 0.43774 |
-| frame.step_1u_v | 0.95 to 1.05 V at tt only | 1.1774 | 0.87547 | 1.1771 | 0.87552 |
-| frame.hold_ns | at least 300 ns | 330.02 | 314.87 | 343.3 | **278.5** |
-| frame.out_int_low_v | at least 0.15 V | **0.081371** | 0.37031 | **0.084797** | 0.39073 |
-| frame.out_int_high_v | at most VDD - 0.20 V | 1.436 | 1.4283 | 1.4415 | 1.4635 |
-| frame.fold_int_high_v | none | 0.8688 | 1.2065 | 0.93591 | 1.2791 |
-| frame.fold_cds_high_v | none | 0.96787 | 0.65336 | 0.82986 | 0.62832 |
-| frame.vref_hold_mv | none | 4.0495 | 3.32 | 3.3251 | 4.9325 |
-| frame.overload_2u_v | none | 1.1121 | 1.1736 | 1.1104 | 1.2091 |
-| frame.overload_5u_v | none | 0.68201 | 0.84772 | 0.6653 | 0.88766 |
-| frame.overload_10u_v | none | 0.033467 | 0.34374 | 0.013191 | 0.37682 |
-| frame.recovery_1u_v | none | 1.1774 | 0.87543 | 1.177 | 0.87542 |
-| frame.in_peak_v | none | 1.556 | 1.9015 | 1.9015 | 1.5561 |
-| pm_integrator.reset_deg | at least 55 deg | 85.498 | 79.668 | 81.971 | 90.809 |
-| pm_integrator.signal_deg | at least 55 deg | 98.028 | 112.6 | 101.83 | 107.84 |
-| pm_cds.reset_deg | at least 55 deg | 59.937 | 75.725 | 58.827 | 76.586 |
-| pm_cds.signal_deg | at least 55 deg | 78.362 | 91.84 | 79.717 | 89.725 |
+| frame.step_500n_v | 0.40 to 0.65 V | 0.58196 | 0.43878 | 0.58103 | 0.43881 |
+| frame.step_1u_v | 0.95 to 1.05 V at tt only | 1.1635 | 0.87765 | 1.1619 | 0.87769 |
+| frame.hold_ns | at least 300 ns | 324.96 | 308.25 | 343.3 | **272** |
+| frame.out_int_low_v | at least 0.15 V | **0.14963** | 0.40766 | 0.15659 | 0.43528 |
+| frame.out_int_high_v | at most VDD - 0.20 V | 1.4814 | 1.4618 | 1.49 | 1.4922 |
+| frame.fold_int_high_v | none | 0.70263 | 0.99316 | 0.82087 | 1.0524 |
+| frame.fold_cds_high_v | none | 0.94722 | 0.68229 | 0.82666 | 0.63421 |
+| frame.vref_hold_mv | none | 3.2085 | 2.6798 | 2.6846 | 3.8632 |
+| frame.overload_2u_v | none | 1.1722 | 1.2152 | 1.1727 | 1.2465 |
+| frame.overload_5u_v | none | 0.75952 | 0.89776 | 0.74547 | 0.93225 |
+| frame.overload_10u_v | none | 0.12197 | 0.41498 | 0.10394 | 0.43533 |
+| frame.recovery_1u_v | none | 1.1635 | 0.87765 | 1.1619 | 0.87759 |
+| frame.in_peak_v | none | 1.5561 | 1.9016 | 1.9016 | 1.5561 |
+| pm_integrator.reset_deg | at least 55 deg | 81.306 | 70.996 | 76.507 | 83.486 |
+| pm_integrator.signal_deg | at least 55 deg | 96.501 | 110.13 | 99.888 | 106.02 |
+| pm_cds.reset_deg | at least 55 deg | 59.941 | 75.738 | 58.84 | 76.589 |
+| pm_cds.signal_deg | at least 55 deg | 78.36 | 91.863 | 79.715 | 89.724 |
 
 ## Misses
 
-At both corners with capacitors low, the 1 uA frame takes OUT_INT below the 0.15 V floor (0.0814 V at ff_1v71_85c, 0.0848 V at ss_1v71_m40c_rc_low). The frame bench runs at code 32, where Cf is well under 1 pF with capacitors low, so OUT_INT falls by about 18% more than at the trimmed code. A trimmed part uses a code near 52 with capacitors low. A copy of the frame deck at code 53, run at the same two corners on the cells as they stood before ota_cds's last change (its Cc and mirror load, which sit after OUT_INT), gave an OUT_INT low of 0.2296 V at ff_1v71_85c and 0.2352 V at ss_1v71_m40c_rc_low, with steps of 0.9959 and 0.9943 V at 1 uA, so the trimmed part keeps its floor there. The frame bench's own figure still misses, so both misses stand in `signoff/pending` as `crossing_ff_1v71_85c_out_int_low_v` and `crossing_ss_1v71_m40c_rc_low_out_int_low_v`, and the design review's item 4 stays open with them.
+At ff_1v71_85c the 1 uA frame takes OUT_INT to 0.1496 V, 0.4 mV under the 0.15 V floor. The frame bench runs at code 32, where Cf is well under 1 pF with capacitors low, so OUT_INT falls by about 18% more than at the trimmed code near 49 to 52 there. On the schematic the same case fell to 0.0814 V, and a copy of the frame deck at code 53, run on the schematic cells as they stood before ota_cds's last change, gave 0.2296 V with a 0.9959 V step at 1 uA, so the trimmed part keeps its floor. On the drawn integrator with its smaller fixed plates the figure first rose to 0.186 V, and the smaller pedestal plate that keeps the offset row at slow (doc/failures.md, Offset at slow on the drawn integrator) lowered OUT_INT's reset level and took it back to 0.1496 V. The offset row is locked and this crossing is not, so the pedestal stays. The miss stands in `signoff/pending` as `crossing_ff_1v71_85c_out_int_low_v`. At ss_1v71_m40c_rc_low the same figure, 0.0848 V on the schematic, is now 0.1566 V and meets the floor.
 
-At ff_1v89_85c_rc_high the hold time is 278.5 ns against the 300 ns row. ota_cds settles slowest there after sample 2, and the smaller Cc that settled it cost the auto-zero phase margin at the locked fast corner (doc/failures.md, Hold time at the fast-transistor, slow-passive crossing). The miss stands in `signoff/pending` as `crossing_ff_1v89_85c_rc_high_hold_ns`.
+At ff_1v89_85c_rc_high the hold time is 272 ns against the 300 ns row (278.5 ns on the schematic). ota_cds settles slowest there after sample 2, and the smaller Cc that settled it cost the auto-zero phase margin at the locked fast corner (doc/failures.md, Hold time at the fast-transistor, slow-passive crossing). The miss stands in `signoff/pending` as `crossing_ff_1v89_85c_rc_high_hold_ns`.
 
 The IN peak under overload reaches 1.90 V at both cold corners, above the 1.7 V that the design review's item 10 aims at. The figure has no row, and it is recorded here to be watched.

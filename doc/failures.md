@@ -86,3 +86,43 @@ With every repair in place and ota_cds's Cc at 2.8 pF, the offset runs with 20 m
 ## Co-simulated sequencer missing its reset between codes
 
 The offset deck reads three codes in one ngspice session, with `reset` between them, and checks that all five phases that reset closes are closed while RST_N is low. In one offset run with 20 mismatch samples at tt (sample 11), the run at code 63 found int_rst and cds_clamp open, and the deck stopped, so the row got no value for that sample. The same deck run again by hand in the same folder restarted at every code, and several hundred earlier runs had restarted, so the miss does not repeat from run to run. Its cause inside the co-simulation is not found. The deck now runs a code again when the sequencer misses its reset, at most three times, and still stops when all three miss. A copy of the deck that always reports a miss at code 32 stopped after three tries, as it must.
+
+## Drawing the integrator
+
+The integrator is drawn by three Magic scripts: layout/ota_int.tcl for the amplifier, layout/int_core.tcl for the switches, drivers and capacitor array, and layout/integrator.tcl, which places both and joins them. These DRC and LVS failures were met on the way, each found by `signoff extract` or `signoff run signoff/integrator.toml --only drc,lvs` on the script's output.
+
+| check | what was seen | cause | fix |
+|---|---|---|---|
+| LVS | the GDS held no cell of the expected name | Magic names a cell saved by a path after the whole path | each script changes into build/layout and saves the cell by its bare name |
+| LVS | net zero split between the Miller plates and XR2 | the metal4 bar over the four plates stopped short of the via stack on XR2 | the bar reaches the stack |
+| LVS | XSGND reached vss only through the substrate | the switch rings were tied to the vss track only where a source was not vss | every switch ring has its own tie |
+| LVS | deg1 shorted to tail | wires from both amplifier columns met shared spines at one height | each column has its own spines, and shared nets join on metal4 |
+| LVS | out shorted to deg1 and deg2 | metal4 joins at fixed heights crossed the out line once the cell was made shorter | joins are placed where both spines run, and the script stops when its own spacing check finds two nets too close |
+| LVS | trim ports open in the top cell | the top script loaded the integrator.mag of an earlier run, so old labels sat beside the new ones | the script deletes the old cell file before it starts |
+| DRC m3.6 | metal3 under 0.24 um2 at stacked vias | a via2 and a via3 on one spot leave a small metal3 island | a larger metal3 landing at every stack |
+| DRC LU.2, LU.3 | diffusion more than 15 um from a tap | the pair's 20 um fingers had one tap below, and XCVBP had 48 um fingers | a second tail tap above the pair, and XCVBP in two rows of 24 um fingers with taps between |
+| DRC m1.2 | 0.12 um metal1 gaps at the dummies' vias | a dummy's drain and source vias sat 0.44 um apart on one track | narrower via1 pads across the track |
+| DRC via3.1 | 288 MIM contact width errors | a via4 painted on a unit's MIM contact cut it into slivers | every via4 sits on a metal4 pad beside the plate |
+| DRC capm.2b_a, capm.11 | metal3 shields 0.3 um from the MIM plates | a bottom plate needs 1.2 um to other metal3, a capm 1.34 um | the shields keep 1.2 um from every plate |
+| DRC m5.4 | metal5 pieces under 4 um2 | a bit line cut below row 5 left a short piece | lines start in the row gap under the core |
+| DRC poly.2, li.3 | adjacent gate pads of a multi-finger switch too close | at L = 0.15 um the generator's pads of neighbouring gates nearly touch when every contact is on one side | a strap of poly, li and metal1 across the contact row |
+
+## Wiring of the drawn array
+
+The first drawn core added 34 fF of wiring between L and OUT_INT at code 0 and 103 fF at code 63, about 7% of Cf, from the metal4 stubs and metal5 bit lines over the bottom plates (extraction of int_core alone). At code 32 the integrator then held 1.07 pF instead of 1.00 pF, so the untrimmed 1 uA step at tt would have fallen to about 0.95 V, the edge of the function_typical window. The fixed plates went from 13.12 to 12.56 um square (0.704 to 0.65 pF), and with the drawn wiring code 32 again holds about 1.00 pF. The tt frame run on the drawn integrator gives 1.0078 V.
+
+The same wiring made the array non-binary. Small bits carried more metal5 line per unit cell, so bit 0's cell held 10.6 fF and bit 5's 10.0 fF. The two-code trim measures only bits 0 to 3 between codes 48 and 63 and extrapolates, and the model's population trim then gave 94.5% yield at tt and 96% at slow (model bench on the first drawn core). Each column now carries the same two metal5 lines over its full height, cut below each line's reach and tied to a vss shield, so every unit sees nearly the same wiring. The worst step between adjacent codes went from -0.23 to -0.057 LSB.
+
+In the same population runs the tester's reading noise, taken as one frame of the model's noise per reading, added about 0.5% to the worst part. The production trim now averages 64 frames for each reading (`TESTER_FRAMES` in mazer/trim.py), which is 128 us of test time per reading.
+
+## Frame probes on the drawn integrator
+
+The frame bench probed ota_int's fold nodes as v(xdut.xint.xamp.fold1). The extracted integrator is flat, so the node is xamp_fold1 inside it, and the first frame run on the drawn integrator stopped with "no such vector". The frame bench, mazer/frames.py and their test use the flat names. benches/op_margin.sp reads device operating points by instance name, which extraction renumbers, so it runs with `--schematic`.
+
+## A halved Miller capacitor is no planted fault
+
+The planted circuit fault that had to move a figure of the model was first to be ota_int's Cc halved. pm_integrator on a patched copy of the schematic gave 64.2, 62.8 and 57.4 deg in reset at tt, slow and fast, all above the 55 deg row. In the model bench on a patched copy, wu rose from 140.9 to 279.2 Mrad/s and the ramp term fell from 1.27 to 0.64%, and the transistors moved from 1.0029 to 0.9968 MOhm, but the model followed, so model_agreement stayed at 0.013%. No locked row fails. The planted fault is now the double-sampling stage's feedback capacitor drawn with four of its five cells, which moves the model's cfb_pf from 2.0 to 1.6 pF and takes the untrimmed 1 uA step at tt to 1.258 V, outside the function_typical window (frame run on a patched copy with the drawn integrator).
+
+## Offset at slow on the drawn integrator
+
+The first offset run on the drawn integrator at slow, with 20 mismatch samples, gave -1.88 to 3.29 mV against the 3 mV row. The worst sample read code 0, where settling_mv reached 2.77 mV. The smaller fixed plates and about 10.8 fF of drawn coupling on the pedestal plate had raised Cj / Cf at code 0, and OUT_INT reset to 1.64 V, 70 mV below the 1.71 V supply, where ota_int's output stage no longer settled within the reset. The pedestal plate went from 10.58 to 10.1 um square (0.23 to 0.21 pF, cells/integrator.spice and layout/int_core.tcl), so that with the drawn coupling the pedestal is again about 0.40 V at code 32. In the offset run at slow on the new layout, the same sample resets to 1.584 V at code 0 with 0.11 mV of settling error, and the row reads -1.91 to 2.42 mV (offset bench at slow, 20 samples, extracted integrator).

@@ -4,7 +4,7 @@ The noise row holds the input-referred noise per sample at zero photocurrent to 
 
 ## Terms against their shares
 
-The figures come from the schematic, in one `signoff sim` run of the noise bench at tt on the cells as committed with this page. The shares are those of the Mazer-Lux architecture, Budgets, at 85 C.
+The figures come from the schematic, in one `signoff sim` run of the noise bench at tt on the cells as they stood before the integrator was drawn (its fixed plates then 13.12 um square). The shares are those of the Mazer-Lux architecture, Budgets, at 85 C.
 
 | event | share at 85 C | 27 C | 85 C | over its share at 85 C |
 |---|---|---|---|---|
@@ -15,6 +15,10 @@ The figures come from the schematic, in one `signoff sim` run of the noise bench
 | total, input-referred | 0.35 nA designed, 0.4 nA limit | 0.4986 nA | 0.5295 nA | 1.32 times the limit |
 
 The measured gains are g = 1.75 at sample 1 and 1.74 at sample 2, and g' = 1.79 at the opening of int_in, at 27 C (1.736, 1.726 and 1.78 at 85 C).
+
+## On the drawn integrator
+
+The noise row now runs on the extracted integrator, with the bias and the double-sampling stage as schematics. The `signoff sim` run of the noise bench at tt on this release gives 0.4935 nA at 27 C and 0.5239 nA at 85 C, with 0.384, 0.185, 0.199 and 0.231 mV at OUT for the four events at 85 C, close to the schematic's figures above. The extraction renumbers the integrator's devices, so the noise bench's split by block puts ota_int's share under the integrator's switches in that run. The split below is therefore the schematic's.
 
 ## Where the noise comes from
 

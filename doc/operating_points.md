@@ -5,10 +5,10 @@ Every device of the bias and both amplifiers must stay at least 50 mV out of tri
 The bench `benches/op_margin.sp` checks both rules. It biases the two amplifiers from the bias cell, closes each in unity gain at VREF as in reset and auto-zero, and prints |VDS| - VDSAT of every device as `margin_<block>_<device>_mv` and each sink current over its tail current as `sink_ratio_int` and `sink_ratio_cds`. It has no row of its own, so `signoff run` leaves it out, and you run it at the three corners with
 
 ```
-signoff sim signoff/mazer_lux.toml op_margin --corner tt,slow,fast --samples 0
+signoff sim signoff/mazer_lux.toml op_margin --corner tt,slow,fast --samples 0 --schematic
 ```
 
-Its figures are judged by reading them against the two rules.
+Its figures are judged by reading them against the two rules. `--schematic` is needed because ota_int is drawn, and its extracted netlist numbers the devices afresh, so the bench could not find them by name.
 
 ## Margins
 

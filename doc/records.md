@@ -3,9 +3,11 @@
 These records come from the Python model of the front end (`mazer/model.py`), whose figures are taken from
 block runs at each corner: ac runs of the front end held in its integrating state for the trim array, the
 capacitance on SUM and S and the subtractor's capacitors, and open-loop ac, noise and dc runs of ota_int and
-ota_cds. No figure here comes from a transistor frame. `make records` runs the `records` bench of
-`records/records.toml` at tt, slow and fast and writes this page and its plots. The `model` bench holds the
-model's transimpedance against the transistors' at each corner (the model_agreement row).
+ota_cds. The block runs use the integrator's netlist extracted from its layout (capacitance only), with the
+bias and the double-sampling stage as schematics. No figure here comes from a transistor frame. `make records`
+runs the `records` bench of `records/records.toml` at tt, slow and fast and writes this page and its plots.
+The `model` bench holds the model's transimpedance against the transistors' at each corner (the
+model_agreement row).
 
 ## Summary
 
@@ -15,12 +17,12 @@ The trimmed code is the model's own production trim at the corner's process and 
 | | tt | slow | fast |
 |---|---|---|---|
 | corner | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C |
-| trimmed code | 33 | 19 | 52 |
-| transimpedance at that code | 1.0031 MOhm | 1.0029 MOhm | 1.0023 MOhm |
-| ramp term | 1.270% | 1.320% | 1.128% |
-| nonlinearity, 50 nA to 1 uA | 0.69 ppm FS | 0.39 ppm FS | 1.46 ppm FS |
-| input noise at 27 C | 0.451 nA rms | 0.425 nA rms | 0.485 nA rms |
-| input noise at 85 C | 0.489 nA rms | 0.460 nA rms | 0.525 nA rms |
+| trimmed code | 33 | 21 | 49 |
+| transimpedance at that code | 0.9976 MOhm | 0.9917 MOhm | 0.9995 MOhm |
+| ramp term | 1.484% | 1.538% | 1.321% |
+| nonlinearity, 50 nA to 1 uA | 0.69 ppm FS | 0.37 ppm FS | 1.49 ppm FS |
+| input noise at 27 C | 0.453 nA rms | 0.428 nA rms | 0.486 nA rms |
+| input noise at 85 C | 0.491 nA rms | 0.464 nA rms | 0.526 nA rms |
 | trimmed yield | 100.0% | 100.0% | 100.0% |
 
 ## Transimpedance against code
@@ -30,18 +32,18 @@ Transimpedance in MOhm at the corner's supply and temperature. The plot marks th
 
 | code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 1.4411 | 1.2737 | 1.6413 |
-| 8 | 1.3032 | 1.1437 | 1.4947 |
-| 16 | 1.1893 | 1.0377 | 1.3721 |
-| 19 | 1.1516 | 1.0029 | 1.3312 |
-| 24 | 1.0938 | 0.9497 | 1.2682 |
-| 32 | 1.0125 | 0.8755 | 1.1788 |
-| 33 | 1.0031 | 0.8670 | 1.1686 |
-| 40 | 0.9424 | 0.8120 | 1.1013 |
-| 48 | 0.8814 | 0.7571 | 1.0333 |
-| 52 | 0.8538 | 0.7324 | 1.0023 |
-| 56 | 0.8278 | 0.7092 | 0.9732 |
-| 63 | 0.7860 | 0.6719 | 0.9261 |
+| 0 | 1.4856 | 1.3208 | 1.6794 |
+| 8 | 1.3281 | 1.1727 | 1.5115 |
+| 16 | 1.2009 | 1.0545 | 1.3743 |
+| 21 | 1.1327 | 0.9917 | 1.2999 |
+| 24 | 1.0959 | 0.9579 | 1.2597 |
+| 32 | 1.0078 | 0.8776 | 1.1630 |
+| 33 | 0.9976 | 0.8683 | 1.1517 |
+| 40 | 0.9328 | 0.8096 | 1.0799 |
+| 48 | 0.8682 | 0.7515 | 1.0080 |
+| 49 | 0.8606 | 0.7447 | 0.9995 |
+| 56 | 0.8119 | 0.7011 | 0.9450 |
+| 63 | 0.7681 | 0.6620 | 0.8956 |
 
 ![transimpedance against code](plots/rt_code.png)
 
@@ -54,17 +56,17 @@ alone. Settling and charge injection, which the transistor benches include, are 
 
 | current | tt | slow | fast |
 |---|---|---|---|
-| 0 nA | 0.00000 V (+0.07 ppm) | 0.00000 V (+0.06 ppm) | 0.00000 V (+0.09 ppm) |
-| 100 nA | 0.10031 V (-0.03 ppm) | 0.10029 V (-0.03 ppm) | 0.10023 V (-0.02 ppm) |
-| 200 nA | 0.20063 V (+0.01 ppm) | 0.20057 V (-0.02 ppm) | 0.20047 V (+0.09 ppm) |
-| 300 nA | 0.30094 V (+0.12 ppm) | 0.30086 V (+0.04 ppm) | 0.30070 V (+0.32 ppm) |
-| 400 nA | 0.40126 V (+0.27 ppm) | 0.40114 V (+0.13 ppm) | 0.40093 V (+0.63 ppm) |
-| 500 nA | 0.50157 V (+0.43 ppm) | 0.50143 V (+0.23 ppm) | 0.50117 V (+0.95 ppm) |
-| 600 nA | 0.60188 V (+0.57 ppm) | 0.60171 V (+0.32 ppm) | 0.60140 V (+1.23 ppm) |
-| 700 nA | 0.70220 V (+0.67 ppm) | 0.70200 V (+0.38 ppm) | 0.70163 V (+1.42 ppm) |
-| 800 nA | 0.80251 V (+0.68 ppm) | 0.80228 V (+0.39 ppm) | 0.80187 V (+1.44 ppm) |
-| 900 nA | 0.90283 V (+0.52 ppm) | 0.90257 V (+0.29 ppm) | 0.90210 V (+1.09 ppm) |
-| 1000 nA | 1.00314 V (+0.00 ppm) | 1.00285 V (+0.00 ppm) | 1.00233 V (+0.00 ppm) |
+| 0 nA | 0.00000 V (+0.07 ppm) | 0.00000 V (+0.06 ppm) | 0.00000 V (+0.10 ppm) |
+| 100 nA | 0.09976 V (-0.03 ppm) | 0.09917 V (-0.03 ppm) | 0.09995 V (-0.02 ppm) |
+| 200 nA | 0.19952 V (+0.00 ppm) | 0.19833 V (-0.03 ppm) | 0.19990 V (+0.09 ppm) |
+| 300 nA | 0.29928 V (+0.11 ppm) | 0.29750 V (+0.03 ppm) | 0.29984 V (+0.33 ppm) |
+| 400 nA | 0.39904 V (+0.27 ppm) | 0.39667 V (+0.12 ppm) | 0.39979 V (+0.65 ppm) |
+| 500 nA | 0.49880 V (+0.42 ppm) | 0.49583 V (+0.21 ppm) | 0.49974 V (+0.97 ppm) |
+| 600 nA | 0.59856 V (+0.57 ppm) | 0.59500 V (+0.30 ppm) | 0.59969 V (+1.26 ppm) |
+| 700 nA | 0.69832 V (+0.67 ppm) | 0.69417 V (+0.36 ppm) | 0.69964 V (+1.46 ppm) |
+| 800 nA | 0.79808 V (+0.68 ppm) | 0.79333 V (+0.37 ppm) | 0.79958 V (+1.47 ppm) |
+| 900 nA | 0.89784 V (+0.52 ppm) | 0.89250 V (+0.28 ppm) | 0.89953 V (+1.11 ppm) |
+| 1000 nA | 0.99760 V (+0.00 ppm) | 0.99167 V (+0.00 ppm) | 0.99948 V (+0.00 ppm) |
 
 ![transfer and nonlinearity](plots/transfer.png)
 
@@ -79,23 +81,23 @@ bench's figure in doc/noise.md is the one the noise row judges.
 
 | term | tt, 27 C | tt, 85 C | slow, 27 C | slow, 85 C | fast, 27 C | fast, 85 C |
 |---|---|---|---|---|---|---|
-| sample 1, kT/C on S | 0.0599 | 0.0654 | 0.0559 | 0.0610 | 0.0651 | 0.0710 |
-| sample 1, kT/C on the photodiode | 0.0902 | 0.0985 | 0.0900 | 0.0982 | 0.0904 | 0.0987 |
-| sample 1, ota_int | 0.1972 | 0.2131 | 0.1847 | 0.1995 | 0.2127 | 0.2298 |
-| sample 1, ota_cds | 0.2027 | 0.2198 | 0.1888 | 0.2045 | 0.2224 | 0.2410 |
-| int_in opening, kT/C on the photodiode | 0.0902 | 0.0985 | 0.0900 | 0.0982 | 0.0904 | 0.0987 |
-| int_in opening, ota_int | 0.1972 | 0.2131 | 0.1847 | 0.1995 | 0.2127 | 0.2298 |
-| sample 2, kT/C on S | 0.0454 | 0.0495 | 0.0426 | 0.0465 | 0.0485 | 0.0529 |
-| sample 2, ota_cds | 0.1927 | 0.2089 | 0.1811 | 0.1961 | 0.2068 | 0.2241 |
-| hold, kT/C on the ADC input | 0.0454 | 0.0495 | 0.0453 | 0.0494 | 0.0454 | 0.0496 |
-| hold, ota_cds | 0.1536 | 0.1665 | 0.1440 | 0.1560 | 0.1658 | 0.1797 |
+| sample 1, kT/C on S | 0.0603 | 0.0658 | 0.0565 | 0.0617 | 0.0653 | 0.0713 |
+| sample 1, kT/C on the photodiode | 0.0903 | 0.0985 | 0.0900 | 0.0982 | 0.0905 | 0.0987 |
+| sample 1, ota_int | 0.1971 | 0.2131 | 0.1854 | 0.2002 | 0.2121 | 0.2291 |
+| sample 1, ota_cds | 0.2041 | 0.2212 | 0.1910 | 0.2069 | 0.2234 | 0.2420 |
+| int_in opening, kT/C on the photodiode | 0.0903 | 0.0985 | 0.0900 | 0.0982 | 0.0905 | 0.0987 |
+| int_in opening, ota_int | 0.1971 | 0.2131 | 0.1854 | 0.2002 | 0.2121 | 0.2291 |
+| sample 2, kT/C on S | 0.0456 | 0.0498 | 0.0431 | 0.0470 | 0.0486 | 0.0531 |
+| sample 2, ota_cds | 0.1939 | 0.2101 | 0.1831 | 0.1983 | 0.2076 | 0.2249 |
+| hold, kT/C on the ADC input | 0.0456 | 0.0498 | 0.0458 | 0.0500 | 0.0456 | 0.0497 |
+| hold, ota_cds | 0.1546 | 0.1675 | 0.1456 | 0.1577 | 0.1664 | 0.1803 |
 | photodiode shunt | 0.0029 | 0.0031 | 0.0029 | 0.0031 | 0.0029 | 0.0031 |
-| total | 0.4512 | 0.4890 | 0.4250 | 0.4603 | 0.4850 | 0.5254 |
+| total | 0.4527 | 0.4906 | 0.4282 | 0.4637 | 0.4855 | 0.5259 |
 
 Photon shot noise is that of the mean current over one window, sqrt(q I / T) with T = 1 us,
 because the window collects I T / q electrons with a Poisson spread. It is 0.400 nA rms at 1 uA
 and grows with the square root of the current. It would equal the circuit's own noise at 27 C (tt) at
-1271 nA.
+1279 nA.
 
 ![noise against photon shot noise](plots/noise.png)
 
