@@ -136,21 +136,23 @@ set halfTrack [expr {$track / 2}]
 rect metal3 [expr {$edge - 0.5}] [expr {$yInn - $half}] [expr {$edge + $sumaEnd}] [expr {$yInn + $half}]
 rect metal2 [expr {$edge + $sumStart}] [expr {$ySum - $halfTrack}] [expr {$coreX + 0.1}] [expr {$ySum + $halfTrack}]
 
+# Rise from an amplifier pin at height yFrom to a core pin at height yTo: metal3 out to the column,
+# metal4 along it, and metal2 on to the core
+proc riser {column yFrom yTo} {
+    global edge half halfTrack coreX
+    set x [expr {$edge + $column}]
+    rect metal3 [expr {$edge - 0.5}] [expr {$yFrom - $half}] [expr {$x + 0.22}] [expr {$yFrom + $half}]
+    via3 $x $yFrom
+    rect metal4 [expr {$x - $half}] $yFrom [expr {$x + $half}] $yTo
+    stack $x $yTo
+    rect metal2 $x [expr {$yTo - $halfTrack}] [expr {$coreX + 0.1}] [expr {$yTo + $halfTrack}]
+}
+
 # Non-inverting input to VREF, rising over the sum strap on metal4
-set x [expr {$edge + $vrefColumn}]
-rect metal3 [expr {$edge - 0.5}] [expr {$yInp - $half}] [expr {$x + 0.22}] [expr {$yInp + $half}]
-via3 $x $yInp
-rect metal4 [expr {$x - $half}] $yInp [expr {$x + $half}] $yVref
-stack $x $yVref
-rect metal2 $x [expr {$yVref - $halfTrack}] [expr {$coreX + 0.1}] [expr {$yVref + $halfTrack}]
+riser $vrefColumn $yInp $yVref
 
 # Output to OUT_INT on metal4, clear of the input wires
-set x [expr {$edge + $outColumn}]
-rect metal3 [expr {$edge - 0.5}] [expr {$yOut - $half}] [expr {$x + 0.22}] [expr {$yOut + $half}]
-via3 $x $yOut
-rect metal4 [expr {$x - $half}] $yOut [expr {$x + $half}] $yOutInt
-stack $x $yOutInt
-rect metal2 $x [expr {$yOutInt - $halfTrack}] [expr {$coreX + 0.1}] [expr {$yOutInt + $halfTrack}]
+riser $outColumn $yOut $yOutInt
 
 # Supplies: each amplifier rail steps down the gap to the core's rail, which is extended into the gap
 lassign $supplyColumn c0 c1

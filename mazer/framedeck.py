@@ -5,12 +5,10 @@ from pathlib import Path
 from mazer import spice
 from mazer.frames import held_frames
 from mazer.readings import table
-from mazer.trim import FULL_SCALE_A, TRIM_CODES, choose_code
+from mazer.trim import FULL_SCALE_A, TRIM_CODES, TRIM_TEMP, TRIM_VDD, choose_code
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(out)", "v(valid)", "v(clk)"]
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
 
 
 def inline(path):

@@ -6,8 +6,8 @@ LOW_A = 50e-9
 HIGH_A = 1e-6
 
 
-def endpoint_nonlinearity_pct(currents, outputs, low=LOW_A, high=HIGH_A):
-    """Worst deviation from the line through the low and high readings, in % of full scale.
+def endpoint_deviation_pct(currents, outputs, low=LOW_A, high=HIGH_A):
+    """Each reading's signed deviation from the line through the low and high readings, in % of full scale.
 
     Full scale is the line's rise from zero current to the high current.
     """
@@ -29,6 +29,12 @@ def endpoint_nonlinearity_pct(currents, outputs, low=LOW_A, high=HIGH_A):
     if not slope > 0:
         raise ValueError("output does not rise with current")
     line = outputs[ends[0]] + slope * (currents - currents[ends[0]])
+    return 100.0 * (outputs - line) / (slope * high)
+
+
+def endpoint_nonlinearity_pct(currents, outputs, low=LOW_A, high=HIGH_A):
+    """Worst deviation from the line through the low and high readings, in % of full scale."""
+    deviation = endpoint_deviation_pct(currents, outputs, low, high)
+    currents = np.asarray(currents, dtype=float)
     inside = (currents >= low) & (currents <= high)
-    deviation = np.abs(outputs - line)[inside]
-    return 100.0 * deviation.max() / (slope * high)
+    return float(np.abs(deviation[inside]).max())

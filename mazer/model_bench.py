@@ -74,15 +74,11 @@ def variant(header, process=None, capacitors=None, temp=None, vdd=None):
         swaps += [(r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice"),
                   (r"parameters_cap_\w+\.spice", f"parameters_cap_{cap}.spice"),
                   (r"rescap/res_\w+?__cap_[a-z]+", f"rescap/res_{rescap_res}__cap_{rescap_cap}")]
-    if temp is not None:
-        swaps.append((r"(?m)^\.temp\s.*$", f".temp {temp}"))
-    if vdd is not None:
-        swaps.append((r"(?m)^\.param\s+vdd\s*=.*$", f".param vdd={vdd}"))
     for pattern, replacement in swaps:
         header, count = re.subn(pattern, replacement, header, flags=re.IGNORECASE)
         if not count:
             raise ReadingError(f"the corner's header has no line matching {pattern}")
-    return header
+    return spice.header_with(header, vdd=vdd, temp=temp)
 
 
 def check_ports(netlist):
@@ -281,10 +277,10 @@ def amplifiers(folder, name, header, netlist, supplies=SUPPLIES, noise_vdd=None)
 
 def corner_blocks(corner, code, residue_v):
     """Every model figure at the corner's own process, capacitors, supply and temperature."""
-    header = corner.header_at()
+    header = corner.header
     caps = capacitances(corner.folder, "capacitance", header, corner.netlist, code, corner.vdd,
                         BIT_CODES + CHECK_CODES + (code,))
-    amps = amplifiers(corner.folder, "amplifiers", variant(header, temp=corner.temp), corner.netlist,
+    amps = amplifiers(corner.folder, "amplifiers", header, corner.netlist,
                       noise_vdd=corner.vdd if corner.vdd in SUPPLIES else None,
                       supplies=tuple(sorted(set(SUPPLIES) | {corner.vdd})))
     harness = harness_lines(["Rpd", "Cadc"])
@@ -334,6 +330,19 @@ def lot_figures(corner, blocks):
                     print(f"ota_int {process} {temp} C {supply} V: a0 {figures.a0_db:.2f} dB, "
                           f"wu {figures.wu / 2 / math.pi / 1e6:.3f} MHz", flush=True)
     return model.Lot(blocks, arrays, grid)
+
+
+def tester_reading_noise_v(blocks, code):
+    """Noise on one held reading at the tester, which averages TESTER_FRAMES frames of the model's noise."""
+    return (model.input_noise_a(blocks, code)["total"] * model.transimpedance_ohm(blocks, code)
+            / math.sqrt(TESTER_FRAMES))
+
+
+def production_population(lot, blocks, code):
+    """The population trimmed with the tester's reading noise around the dark baseline at the code."""
+    reading_noise = tester_reading_noise_v(blocks, code)
+    spread = model.Spread(reading_noise_v=reading_noise)
+    return reading_noise, population(lot, spread, model.held_output_v(blocks, code, 0))
 
 
 def population(lot, spread, baseline_v, count=PARTS, seed=SEED):
@@ -405,8 +414,7 @@ def main():
 
     # trimmed yield of the production population
     lot = lot_figures(corner, blocks)
-    reading_noise = noise["total"] * model.transimpedance_ohm(blocks, code) / math.sqrt(TESTER_FRAMES)
-    results = population(lot, model.Spread(reading_noise_v=reading_noise), model.held_output_v(blocks, code, 0))
+    reading_noise, results = production_population(lot, blocks, code)
     codes = [entry.code for entry in results if entry.code >= 0]
     worst = max((abs(error) for entry in results for error in entry.errors_pct.values()), default=float("nan"))
     print(f"reading_noise_mv = {1e3 * reading_noise:.4g}")

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from mazer import model, spice
-from mazer.linearity import endpoint_nonlinearity_pct
-from mazer.model_bench import (PARTS, SEED, amplifiers, check_ports, corner_blocks, lot_figures, population,
-                               variant)
-from mazer.trim import (FULL_SCALE_A, TESTER_FRAMES, TRIM_CODES, TRIM_TEMP, TRIM_VDD, choose_code,
+from mazer.linearity import endpoint_deviation_pct, endpoint_nonlinearity_pct
+from mazer.model_bench import (PARTS, SEED, amplifiers, check_ports, corner_blocks, lot_figures,
+                               production_population, variant)
+from mazer.trim import (FULL_SCALE_A, TOLERANCE_PCT, TRIM_CODES, TRIM_TEMP, TRIM_VDD, choose_code,
                         production_reader, trimmed_yield_pct)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ CURRENTS_A = np.round(np.linspace(0, 1e-6, 21), 12)
 CODES = range(64)
 NOISE_TEMPS = (27, 85)
 CORNER_ORDER = ("tt", "slow", "fast")
-TOLERANCE_PCT = 1.5
 TERMS = {
     "sample1_ktc_s": "sample 1, kT/C on S",
     "sample1_ktc_photodiode": "sample 1, kT/C on the photodiode",
@@ -69,11 +68,8 @@ def record(corner):
 
     # population at this corner's figures
     lot = lot_figures(corner, blocks)
-    reading = (model.input_noise_a(blocks, code)["total"] * model.transimpedance_ohm(blocks, code)
-               / np.sqrt(TESTER_FRAMES))
+    reading, results = production_population(lot, blocks, code)
     print(f"reading noise {reading * 1e3:.4f} mV", flush=True)
-    spread = model.Spread(reading_noise_v=reading)
-    results = population(lot, spread, 0.8 * blocks.vref_v)
     worst = [max(result.errors_pct.values(), key=abs) if result.errors_pct else None for result in results]
     return {
         "corner": corner.name,
@@ -141,11 +137,9 @@ def plot_rt(records, path, plt):
 
 
 def deviation_pct(data):
+    """Each step's deviation from the line through 50 nA and 1 uA, in % of full scale."""
     currents = np.array(data["currents_a"])
-    steps = np.array(data["steps_v"])
-    slope = (steps[-1] - steps[1]) / (currents[-1] - currents[1])
-    line = steps[1] + slope * (currents - currents[1])
-    return 100 * (steps - line) / (slope * currents[-1])
+    return endpoint_deviation_pct(currents, data["steps_v"], currents[1], currents[-1])
 
 
 def plot_transfer(records, path, plt):

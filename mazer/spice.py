@@ -29,14 +29,22 @@ class Corner:
 
     def header_at(self, vdd=None, temp=None):
         """The corner's header, with its supply or temperature replaced."""
-        lines = []
-        for line in self.header.splitlines():
-            if temp is not None and re.match(r"^\.temp\b", line, re.IGNORECASE):
-                line = f".temp {temp}"
-            if vdd is not None and re.match(r"^\.param\s+vdd\s*=", line, re.IGNORECASE):
-                line = f".param vdd={vdd}"
-            lines.append(line)
-        return "\n".join(lines) + "\n"
+        return header_with(self.header, vdd=vdd, temp=temp)
+
+
+def header_with(header, vdd=None, temp=None):
+    """A header with its .temp or .param vdd line replaced; the line must be there."""
+    swaps = []
+    if temp is not None:
+        swaps.append((r"^\.temp\b.*$", f".temp {temp}"))
+    if vdd is not None:
+        swaps.append((r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd}"))
+    for pattern, replacement in swaps:
+        header, count = re.subn(pattern, replacement, header, flags=re.IGNORECASE | re.MULTILINE)
+        if not count:
+            raise ReadingError(f"the corner's header has no line matching {pattern}")
+    # decks append the netlist after the header, so it ends its last line
+    return header if header.endswith("\n") else header + "\n"
 
 
 def run(folder, name, deck, wanted):

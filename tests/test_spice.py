@@ -1,7 +1,10 @@
 """Corner handling of the command benches."""
 
+from pathlib import Path
+
 import pytest
 
+from mazer.readings import ReadingError
 from mazer.spice import Corner
 
 HEADER = "* slow\n.temp -40\n.param vdd=1.71\n.param vref=0.5\n"
@@ -36,3 +39,12 @@ def test_missing_environment_fails(tmp_path):
     del values["SIGNOFF_HEADER"]
     with pytest.raises(SystemExit):
         Corner(values)
+
+
+def test_replacing_a_missing_line_fails(tmp_path):
+    values = environment(tmp_path)
+    Path(values["SIGNOFF_HEADER"]).write_text(HEADER.replace(".param vdd=1.71\n", ""))
+    corner = Corner(values)
+    assert ".temp 27" in corner.header_at(temp=27)
+    with pytest.raises(ReadingError):
+        corner.header_at(vdd=1.8)
