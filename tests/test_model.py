@@ -228,6 +228,44 @@ def test_garbled_gains_fail():
         model_bench.read_gains(CASES / "model_missing.txt", TAGS)
 
 
+# Switch states of the capacitance runs
+
+# cycle 20, inside the integration window, from the frame timing table
+INTEGRATING_CLOSED = {"int_in", "int_fb", "cds_trk", "cds_shr"}
+PHASE_PINS = {"int_in", "int_park", "cds_trk", "cds_clamp", "cds_az", "cds_shg", "cds_shr", "int_rst",
+              "int_fb", "int_gnd", "int_ped"}
+
+
+def closed_per_run(deck, vdd):
+    """The phase pins held high in each ac run of a capacitance deck, in run order."""
+    runs, held = [], {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] == ["alter"] and words[1].startswith("vpin_") and words[1][5:] in PHASE_PINS:
+            held[words[1][5:]] = float(words[2].split("=")[1]) == vdd
+        elif words[:2] == ["ac", "lin"]:
+            runs.append({pin for pin, high in held.items() if high})
+            if set(held) != PHASE_PINS:
+                raise AssertionError(f"run {len(runs)} sets only {sorted(held)}")
+            held = {}
+    return runs
+
+
+def test_capacitance_runs_hold_the_integrating_state():
+    deck, names = model_bench.capacitance_deck("* header\n", "* netlist\n", (0, 1, 63), 33, 1.8)
+    runs = dict(zip(names, closed_per_run(deck, 1.8), strict=True))
+    assert names == ["c0", "c1", "c2", "own", "open", "fb"]
+    for name, closed in runs.items():
+        expected = INTEGRATING_CLOSED - {"int_in"} if name == "open" else INTEGRATING_CLOSED
+        assert closed == expected, name
+
+
+def test_a_wrong_switch_state_is_found():
+    deck, _ = model_bench.capacitance_deck("* header\n", "* netlist\n", (0,), 33, 1.8)
+    flipped = deck.replace("alter vpin_cds_az dc=0\n", "alter vpin_cds_az dc=1.8\n", 1)
+    assert closed_per_run(flipped, 1.8)[0] == INTEGRATING_CLOSED | {"cds_az"}
+
+
 def test_array_from_bit_runs():
     cf = {0: 0.7e-12, **{1 << bit: 0.7e-12 + 10e-15 * 2 ** bit for bit in range(6)}, 63: 1.33e-12}
     array = model_bench.array_from(cf)
