@@ -71,7 +71,7 @@ $(LAYOUT_BUILD)/integrator.gds: $(LAYOUT_BUILD)/ota_int.gds $(LAYOUT_BUILD)/int_
 # CROSSINGS_CELLS points the blocks at another copy of cells/, CROSSINGS_OUT moves the runs.
 CROSSINGS_CELLS ?= cells
 CROSSINGS_OUT ?= build/crossings
-CROSSING_CORNERS := ff_1v71_85c,slow,ss_1v71_m40c_rc_low,ff_1v89_85c_rc_high
+CROSSING_CORNERS := ff_1v71_85c,slow,ss_1v71_m40c_rc_low,fast_rc_high
 
 .PHONY: crossings plots records
 
