@@ -8,15 +8,17 @@ ota_cds keeps its topology: a PMOS-input folded cascode with wide-swing cascodes
 
 | part | landed | new | reason |
 |---|---|---|---|
-| tail | 25 uA, W = 200, L = 0.7 | 32 uA, W = 256, L = 0.7 | pair gm up 1.3 times |
+| tail | 25 uA, W = 200, L = 0.7 | 28 uA, W = 224, L = 0.7 | pair gm up 1.1 times, within the supply row |
 | input pair | W = 800, L = 0.75 | unchanged | deeper weak inversion, VSG up about 7 mV at slow |
-| folding sinks | nfet W = 111, L = 8 on vbn, 33 uA | res_high_po W = 5.73, about 4.5 kohm at slow, 42 uA (1.3 times the tail) | at most 0.20 V at slow, at least 500 um2 each |
-| NMOS cascode gate | vbnc from the bias cell | a replica in ota_cds: a PMOS copy of the tail reference on vbp, a diode cascode at the main cascodes' density and a resistor of the same width and N times the length | the sink current is the replica current times N, whatever the resistor corner |
+| folding sinks | nfet W = 111, L = 8 on vbn, 33 uA | res_high_po W = 5.73, L = 87.5 (501 um2), 5.03 kohm at tt and 5.55 kohm at slow, 36 uA (1.3 times the tail) | at most 0.20 V at slow, at least 500 um2 each |
+| NMOS cascode gate | vbnc from the bias cell | a replica in ota_cds: a PMOS copy of the tail on vbp (W = 56, 7 uA), a diode cascode (W = 20, L = 0.5) at the main cascodes' density and a res_high_po of W = 1.41, L = 111 (5.2 times a sink) | the sink current follows the replica current, whatever the resistor corner |
 | mirror load | W = 88, L = 2.4, 20 uA | W = 44, L = 1.2, 26 uA | same density, a quarter of the gate area, so the mirror pole rises about four times |
 | output stage | 51 uA | unchanged | the auto-zero phase margin needs it |
-| Miller capacitor | 3.5 pF | 3.5 pF, trimmed on the phase margin | gm up 1.3 times raises the track bandwidth for the hold at fast_rc_high |
+| Miller capacitor | 3.5 pF | 2.6 pF | the resistor sinks take part of the pair's signal current, so the track bandwidth is restored by Cc |
 
-The mirror load could shrink because ota_cds's offset no longer reaches the held output (next section). With its gate area at a quarter, the mirror pole moves from about 11 MHz to about 45 MHz (hand, from the landed load's 2.5 pF of gate capacitance at 170 uS), which returns the auto-zero margin that the larger load took. Cc then stays at 3.5 pF while the pair's gm rises 1.3 times, so the track bandwidth rises by the same factor, and the 4.2 mV that OUT lacks at sample 2 at fast_rc_high falls to about 1.4 mV (hand, from the landed time constant of 38 ns scaled to 29 ns), which leaves about 325 ns of hold there.
+The mirror load could shrink because ota_cds's offset no longer reaches the held output (next section). With its gate area at a quarter, the mirror pole moves from about 11 MHz to about 45 MHz (hand, from the landed load's 2.5 pF of gate capacitance at 170 uS), which returns the auto-zero margin that the larger load took.
+
+A resistor sink does not pass the pair's whole signal current to the cascode. Each fold node sees the sink resistor (5 kohm) in parallel with the cascode's source (about 1.5 kohm at 22 uA), so about 0.77 of the signal reaches the output. With Cc at 3.5 pF the unity-gain frequency fell from 10.5 to 9.0 MHz and the hold at tt fell to 262 ns (dev runs of an ac deck and of the frame at tt). Cc of 2.6 pF gives 12.1 MHz (dev ac run at tt). The tail cannot simply rise instead, because each sink must carry 1.3 times the tail within 0.20 V at slow and the first stage's current is paid from the supply row.
 
 ota_cds no longer uses vbn and vbnc, so the double-sampling stage drops both pins. The bias cell still makes them for its own PMOS reference.
 
@@ -52,7 +54,7 @@ The slew current comes from a PMOS beside the output source, whose gate a local 
 
 ## Budgets
 
-Noise at 85 C, in mV rms at OUT (1 mV is 1 nA at the input). The landed column is the four-event estimate on the extracted integrator. The other columns scale each block's share of the landed variance by the change in its noise: ota_cds's variance by 0.33 (its noise factor against its pair falls from 12 to about 3.9, with the pair's gm and the bandwidth both up 1.3 times), ota_int's by 0.55, and the switches' share at the opening of int_in by 0.6, because the charge estimate no longer counts series switch noise that never rolls off (hand).
+Noise at 85 C, in mV rms at OUT (1 mV is 1 nA at the input). The landed column is the four-event estimate on the extracted integrator. The other columns scale each block's share of the landed variance by the change in its noise: ota_cds's variance by 0.33 (its noise factor against its pair falls from 12 to about 3.9, with the pair's gm and the bandwidth both up 1.3 times), ota_int's by 0.55, and the switches' share at the opening of int_in by 0.6, because the charge estimate no longer counts series switch noise that never rolls off (hand). These columns were worked out for a 32 uA tail. The 28 uA tail and the signal split of the resistor sinks raise ota_cds's share, which the charge estimate on the built cells gives.
 
 | event | share | landed | ota_cds changed | both changed |
 |---|---|---|---|---|
@@ -68,18 +70,18 @@ Supply current at tt, in uA:
 |---|---|---|
 | ota_int first stage and sink reference | 123 | 156 |
 | ota_int output stage | 90 | 40, plus 50 for 1.5 of 32 cycles (2.3 on average) |
-| ota_cds first stage and replica | 66 | 89 |
+| ota_cds first stage and replica | 66 | 79 |
 | ota_cds output stage | 51 | 51 |
 | bias, drivers and logic | 10 | 10 |
-| total, limit 360 | 340 | 348 |
+| total, limit 360 | 340 | 338 |
 
 Headroom at slow (ss, 1.71 V, -40 C), margins from triode in mV, landed from the op_margin run at slow (schematic) and new by hand:
 
 | device | landed | new | note |
 |---|---|---|---|
-| ota_cds tail | 120 | about 113 | 7 mV more VSG at 1.3 times the current |
-| ota_cds NMOS cascode | 120 | about 200 | the fold node falls from about 0.29 V to 0.20 V |
-| ota_cds mirror load | 205 | about 205 | same density |
+| ota_cds tail | 120 | 116 (dev run of op_margin at slow) | more VSG at 1.1 times the current |
+| ota_cds NMOS cascode | 120 | 215 (dev run) | the fold node falls from about 0.29 V to 0.20 V |
+| ota_cds mirror load | 205 | 194 (dev run) | same density |
 | ota_int tail | 100 | about 93 | as ota_cds |
 | ota_int NMOS cascode (XM6) | 72 | at least 50 | 0.11 V more degeneration, 0.08 V less sink VDS, 0.03 V less load VSG |
 | ota_int folding sink | 133 | at least 50 | its VDS is given to the degeneration |
