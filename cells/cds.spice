@@ -1,9 +1,9 @@
 * Mazer-Lux double-sampling stage
 
-.subckt cds out_int vref out s sa cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp vbpc vdd vss
+.subckt cds out_int vref out s sa cds_az cds_trk cds_clamp cds_shg cds_shr vbp vbpc vdd vss
 
 * amplifier
-Xamp vref sa out vbn vbnc vbp vbpc vdd vss ota_cds
+Xamp vref sa out vbp vbpc vdd vss ota_cds
 
 * Cs, Cfb and Cd from one 0.40 pF cell so their ratios hold over the capacitor corners
 XCS0 a out_int sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cs
@@ -12,11 +12,12 @@ XCS2 a out_int sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five 
 XCS3 a out_int sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cs
 XCS4 a out_int sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cs
 
-XCFB0 s out sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
-XCFB1 s out sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
-XCFB2 s out sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
-XCFB3 s out sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
-XCFB4 s out sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
+* Cfb's output plate is fbo, on VREF through auto-zero and on OUT from sample 1
+XCFB0 s fbo sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
+XCFB1 s fbo sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
+XCFB2 s fbo sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
+XCFB3 s fbo sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
+XCFB4 s fbo sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, five make Cfb
 
 XCD0 s p sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99  $ 0.40 pF cell, Cd
 
@@ -55,6 +56,8 @@ XNSHR2 shr_g shr_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XPSHR2 shr_g shr_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a symmetric edge
 XNSHR3 shr_d shr_g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ third inverter, the dummy's complement lags the switch gate
 XPSHR3 shr_d shr_g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a symmetric edge
+XNSHR4 shr_n shr_g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ complement for the transmission gate's PMOS
+XPSHR4 shr_n shr_g vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2:1 for a symmetric edge
 
 * auto-zero
 XSAZ out az_g s vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ under 300 ohm at the slow corner
@@ -73,5 +76,14 @@ XSSHG p shg_g vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XDSHG p shg_d p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width
 XSSHR p shr_g vref vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kohm into 0.40 pF
 XDSHR p shr_d p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half width
+
+* Cfb output plate
+* fbo must sit on VREF when cds_az opens, because Cfb's charge then is part of the frozen
+* island on S. Both switches land their charge on driven nodes, so it never reaches the sample.
+XSFBR fbo shg_g vref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 450 ohm into 2 pF
+XDFBR fbo shg_d fbo vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half width
+XSFBON out shr_g fbo vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ passes OUT below about 0.8 V at slow
+XSFBOP out shr_n fbo vdd sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ passes OUT above about 1.1 V at slow, 5 kohm at most between
+XDFBO fbo shr_d fbo vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ half width
 
 .ends cds

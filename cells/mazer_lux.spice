@@ -11,7 +11,7 @@ Xint in vref out_int sum sum trim5 trim4 trim3 trim2 trim1 trim0 int_in int_park
 + vbp vbpc vdd vss integrator
 
 * double sampling, summing node joined to the amplifier input
-Xcds out_int vref out s s cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp vbpc vdd vss cds
+Xcds out_int vref out s s cds_az cds_trk cds_clamp cds_shg cds_shr vbp vbpc vdd vss cds
 
 * wiring estimates
 Cwire_out_int out_int vss 30f  $ about 300 um across to the double-sampling stage

@@ -1,37 +1,43 @@
 * Double-sampling amplifier
 
-.subckt ota_cds inp inn out vbn vbnc vbp vbpc vdd vss
+.subckt ota_cds inp inn out vbp vbpc vdd vss
 
 * Input pair
-XM1 fold1 inn tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ 0.012 uA/sq, VSG near 1.03 V at slow leaves the tail 0.12 V of margin
-XM2 fold2 inp tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ 600 um2 for a 0.34 mV share of the offset
+XM1 fold1 inn tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ weak inversion, VSG near 1.04 V at slow leaves the tail its margin
+XM2 fold2 inp tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.75 nf=40 ad=112 as=118 pd=811.2 ps=851.8  $ its offset is stored on Cfb
 
 * Tail
-* The tail is drawn at L = 0.7 against the L = 0.5 bias reference. Its copy then
-* stays within 4% over the corners, where an L = 0.5 tail falls 10% at slow and
-* pushes the sink ratio out of its window.
-XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.7 nf=10 ad=28 as=34 pd=202.8 ps=243.4  $ 25 uA, five times the bias reference
+XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=224 L=0.7 nf=8 ad=31.36 as=36.96 pd=227.92 ps=271.24  $ 28 uA, L = 0.7 tracks the L = 0.5 reference within 4% over the corners
+
+* Sink replica
+* The sinks are resistors, so their current is the fold voltage over R. The replica runs
+* 7 uA through a cascode at the main cascodes' density into 5.2 times a sink's resistance,
+* which puts the fold nodes where each sink carries 36 uA at every resistor corner.
+XM14 ncasc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=0.7 nf=2 ad=7.84 as=15.68 pd=57.12 ps=114.24  $ 7 uA, a quarter of the tail
+XM16 ncasc ncasc nref vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.8 as=5.8 pd=21.4 ps=42.8  $ 0.35 uA/um, as the main cascodes
+XR4 nref vss vss sky130_fd_pr__res_high_po W=1.41 L=111  $ 5.2 times a sink within 1.2% over the corners
+XCNCASC vss ncasc vss vss sky130_fd_pr__nfet_01v8 W=24 L=10 nf=2 m=2 ad=3.48 as=3.48 pd=26 ps=26  $ 4 pF keeps the cascode gate quiet
 
 * Folding sinks
-XM4 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 W=111 L=8 nf=6 ad=15.54 as=21.09 pd=112.68 ps=150.28  $ 33 uA, 1.32 to 1.35 times the tail
-XM5 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 W=111 L=8 nf=6 ad=15.54 as=21.09 pd=112.68 ps=150.28  $ 33 uA, long for matching
+XR1A fold1 vss vss sky130_fd_pr__res_high_po W=5.73 L=87.5  $ 36 uA, 1.3 times the tail, 0.20 V at slow, 500 um2
+XR1B fold2 vss vss sky130_fd_pr__res_high_po W=5.73 L=87.5  $ 4kT I/V is a quarter of a sink transistor's noise
 
 * Cascodes
-XM6 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 20 uA at 0.16 uA/sq, wide to keep the folding pole high
-XM7 first vbnc fold2 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 20 uA
-XM8 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 20 uA at 0.21 uA/sq
-XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 20 uA
+XM6 mirror ncasc fold1 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 22 uA at 0.35 uA/um, wide to keep the folding pole high
+XM7 first ncasc fold2 vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=8.96 as=11.36 pd=66.24 ps=82.84  $ 22 uA
+XM8 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 22 uA
+XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72  $ 22 uA
 
 * Wide-swing mirror load
-XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=2.4 nf=8 ad=12.32 as=15.4 pd=90.24 ps=112.8  $ 0.56 uA/sq, 211 um2 so its mismatch stays inside the offset share
-XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=2.4 nf=8 ad=12.32 as=15.4 pd=90.24 ps=112.8  $ the same density as a shorter load, so XM6 keeps its margin at slow
+XM10 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.76 ps=68.64  $ 0.5 uA/um, a quarter of the landed gate area for a higher mirror pole
+XM11 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 W=44 L=1.2 nf=4 ad=6.16 as=9.46 pd=45.76 ps=68.64  $ its mismatch is stored with the offset
 
 * Output stage
 XM12 out first vss vss sky130_fd_pr__nfet_01v8 W=52 L=0.5 nf=4 ad=7.28 as=11.18 pd=53.12 ps=79.72  $ 51 uA near weak inversion
 XM13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=10 ad=25.2 as=30.6 pd=182.8 ps=219.4  $ 51 uA, output pole for the auto-zero margin
 
 * Miller compensation
-XR1 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero in the left half plane above the auto-zero crossover
-XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=41.7 L=41.7  $ 3.5 pF, the auto-zero margin at fast with the larger mirror load
+XR2 first zero vss sky130_fd_pr__res_high_po W=0.69 L=6.5  $ 3.6k, zero in the left half plane above the auto-zero crossover
+XC1 zero out sky130_fd_pr__cap_mim_m3_1 W=35.94 L=35.94  $ 2.6 pF, the higher mirror pole leaves the margin for a faster track
 
 .ends ota_cds

@@ -32,7 +32,7 @@ SEED = 20240611
 PORTS = {
     "bias": "ibias vbn vbnc vbp vbpc vdd vss",
     "ota_int": "inp inn out vbp vbpc vdd vss",
-    "ota_cds": "inp inn out vbn vbnc vbp vbpc vdd vss",
+    "ota_cds": "inp inn out vbp vbpc vdd vss",
 }
 CAPACITOR_FILES = {
     "typical": ("nom", "nom", "typical", "typical"),
@@ -196,12 +196,11 @@ def amplifier_deck(header, netlist, supplies, noise_vdd=None):
     for index, supply in enumerate(supplies):
         for amp, load in (("ota_int", LOAD_INT), ("ota_cds", LOAD_CDS)):
             tag = f"{amp[4:]}{index}"
-            bias = "vbp_{0} vbpc_{0}" if amp == "ota_int" else "vbn_{0} vbnc_{0} vbp_{0} vbpc_{0}"
             lines.append(f"""Vdd_{tag} vdd_{tag} 0 {supply}
 Iibias_{tag} vdd_{tag} ibias_{tag} 5u
 Ribias_{tag} vdd_{tag} ibias_{tag} 10meg
 Xbias_{tag} ibias_{tag} vbn_{tag} vbnc_{tag} vbp_{tag} vbpc_{tag} vdd_{tag} 0 bias
-Xamp_{tag} vref n_{tag} o_{tag} {bias.format(tag)} vdd_{tag} 0 {amp}
+Xamp_{tag} vref n_{tag} o_{tag} vbp_{tag} vbpc_{tag} vdd_{tag} 0 {amp}
 Vshift_{tag} o_{tag} f_{tag} dc {{{OUT_CENTRE_V} - vref}}
 Lloop_{tag} f_{tag} n_{tag} 1e9
 Cac_{tag} n_{tag} a_{tag} 1

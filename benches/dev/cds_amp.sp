@@ -17,12 +17,12 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 * Unity-gain follower on its own supply for its current
 vin vin 0 dc 0.5 ac 1
 vdda vdd vddamp 0
-xfol vin fol fol vbn vbnc vbp vbpc vddamp 0 ota_cds
+xfol vin fol fol vbp vbpc vddamp 0 ota_cds
 cfol fol 0 4p
 
 * Open loop, differential input swept about VREF
 vdiff inp vref 0
-xopen inp vref open vbn vbnc vbp vbpc vdd 0 ota_cds
+xopen inp vref open vbp vbpc vdd 0 ota_cds
 copen open 0 4p
 
 .control

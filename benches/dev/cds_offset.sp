@@ -15,7 +15,7 @@ rbias vdd ibias 10meg
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 * Unity-gain follower
-xfol vref fol fol vbn vbnc vbp vbpc vdd 0 ota_cds
+xfol vref fol fol vbp vbpc vdd 0 ota_cds
 
 .control
 set num_threads=1

@@ -58,7 +58,7 @@ vic ic_sum ic_in 0 ac 0
 iic 0 ic_in 0 ac 0
 
 * ota_cds in auto-zero: unity gain through the switch, Cs and Cd on S
-xca vref ca_in ca_out b4n b4nc b4p b4pc vdd 0 ota_cds
+xca vref ca_in ca_out b4p b4pc vdd 0 ota_cds
 cca1 ca_out 0 2p
 rca ca_out ca_sum 300
 cca2 ca_sum vref 2.4p
@@ -67,7 +67,7 @@ vca ca_sum ca_in 0 ac 0
 ica 0 ca_in 0 ac 0
 
 * ota_cds tracking: Cfb from OUT to S, Cs to the integrator output, Cd to VREF
-xcb vref cb_in cb_out b5n b5nc b5p b5pc vdd 0 ota_cds
+xcb vref cb_in cb_out b5p b5pc vdd 0 ota_cds
 ccb1 cb_out 0 2p
 ccb2 cb_out cb_sum 2p
 rcb cb_out cb_sum 1g
@@ -77,7 +77,7 @@ vcb cb_sum cb_in 0 ac 0
 icb 0 cb_in 0 ac 0
 
 * ota_cds holding: Cs off S
-xcc vref cc_in cc_out b6n b6nc b6p b6pc vdd 0 ota_cds
+xcc vref cc_in cc_out b6p b6pc vdd 0 ota_cds
 ccc1 cc_out 0 2p
 ccc2 cc_out cc_sum 2p
 rcc cc_out cc_sum 1g

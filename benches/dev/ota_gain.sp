@@ -19,7 +19,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 vdiff inp vref 0
 xint inp vref outint vbp vbpc vdd 0 ota_int
 cint outint 0 3.6p
-xcds inp vref outcds vbn vbnc vbp vbpc vdd 0 ota_cds
+xcds inp vref outcds vbp vbpc vdd 0 ota_cds
 ccds outcds 0 4p
 
 .control

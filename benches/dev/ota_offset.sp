@@ -17,7 +17,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 * Both amplifiers in unity gain
 xint vref outint outint vbp vbpc vdd 0 ota_int
-xcds vref outcds outcds vbn vbnc vbp vbpc vdd 0 ota_cds
+xcds vref outcds outcds vbp vbpc vdd 0 ota_cds
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 vddi vdd vddint 0
 vddc vdd vddcds 0
 xint vref outint outint vbp vbpc vddint 0 ota_int
-xcds vref outcds outcds vbn vbnc vbp vbpc vddcds 0 ota_cds
+xcds vref outcds outcds vbp vbpc vddcds 0 ota_cds
 
 .control
 set num_threads=1

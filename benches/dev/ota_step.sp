@@ -44,7 +44,7 @@ riu iu_x iu_in 300
 ciu4 iu_in 0 0.33p  $ Cj and wiring estimate
 
 * ota_cds auto-zero loop, output from 1.4 V down to VREF
-xcd vref cd_in cd_out b3n b3nc b3p b3pc vdd 0 ota_cds
+xcd vref cd_in cd_out b3p b3pc vdd 0 ota_cds
 ccd1 cd_out 0 2p
 vcd cd_out cd_x pwl(0 0.9 100n 0.9 101n 0)
 rcd cd_x cd_in 300
@@ -52,7 +52,7 @@ ccd2 cd_in vref 2.4p
 ccd3 cd_in 0 0.1p  $ wiring estimate
 
 * ota_cds auto-zero loop, output from 0.4 V up to VREF
-xcu vref cu_in cu_out b4n b4nc b4p b4pc vdd 0 ota_cds
+xcu vref cu_in cu_out b4p b4pc vdd 0 ota_cds
 ccu1 cu_out 0 2p
 vcu cu_out cu_x pwl(0 -0.1 100n -0.1 101n 0)
 rcu cu_x cu_in 300

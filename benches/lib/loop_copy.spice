@@ -16,7 +16,7 @@ Cpd vpd in 2p
 Rpd vpd in 1g
 Xint in vref out_int sum suma high high high high high high int_in int_park int_rst int_fb int_gnd int_ped
 + vbp vbpc vdd 0 integrator
-Xcds out_int vref out s sa cds_az cds_trk cds_clamp cds_shg cds_shr vbn vbnc vbp vbpc vdd 0 cds
+Xcds out_int vref out s sa cds_az cds_trk cds_clamp cds_shg cds_shr vbp vbpc vdd 0 cds
 Cload out 0 2p
 Cwire_out_int out_int 0 30f
 Cwire_sum sum 0 10f
