@@ -2,24 +2,34 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
 from mazer import spice
 from mazer.framedeck import inline
-from mazer.noise import checked_devices, island_gains, node_ratio, paired_variance, read_raw
+from mazer.noise import (GROUPS, charge_spectrum, checked_devices, flatten, last_decade, noise_groups,
+                         paired_variance, read_raw, real_gain, sense_switch, source_device, top_net)
 
 HALF_CYCLE_S = 31.25e-9
 FRAME = 64
 RT_OHM = 1.0e6
 CODE = 32
 DC_PATH_OHM = 100e6
-# Gain runs close the islands through 1 Gohm, because the 100 Mohm path's current
+# Island runs close the islands through 1 Gohm, because the 100 Mohm path's current
 # reaches a percent of the island's own at the ac frequency.
 GAIN_PATH_OHM = 1e9
 CENTRE_V = 0.9
 GAIN_HZ = 1e6
+# Charge gains are read at 10 kHz, because the amplifiers lag by several degrees at
+# 1 MHz, and the 1 Gohm paths then shift the phase by about 0.5% only.
+CHARGE_HZ = 10e3
+SWEEP = "dec 20 1k 100g"
+TAIL_LIMIT = 0.01
 TOP = "cells/mazer_lux.spice"
+CELLS = ["bias", "ota_int", "integrator", "ota_cds", "cds"]
+AMPLIFIERS = ("ota_int", "ota_cds")
+CELL_GROUPS = {"bias": "bias", "integrator": "switches", "cds": "switches"}
 
 # frame timing, closed from and to in half cycles
 PHASES = {
@@ -45,35 +55,45 @@ EVENTS = {
     "hold": 64 + VALID[1],
 }
 
-# Each event's sign at OUT, and whether Cs/Cfb scales it.
-SIGNS = {"sample1": (1, True), "int_in": (-1, True), "sample2": (1, False), "hold": (1, False)}
 
-# Slow noise that two events share cancels at OUT when it arrives with opposite
-# signs. Each entry names the partner and the sign of the shared node in the
-# event's own quantity and in the partner's. ota_cds's own noise at sample 2 has
-# no partner, because it reaches the held output once, as its offset does.
-PARTNERS = {
-    ("sample1", "rest"): ("int_in", 1, 1),
-    ("sample1", "ota_cds"): ("hold", -1, 1),
-    ("int_in", "rest"): ("sample1", 1, 1),
-    ("int_in", "ota_cds"): ("sample1", 1, 1),
-    ("sample2", "rest"): ("sample1", -1, 1),
-    ("sample2", "ota_cds"): None,
-    ("hold", "rest"): ("sample1", 1, -1),
-    ("hold", "ota_cds"): ("sample1", 1, -1),
+@dataclass(frozen=True)
+class Island:
+    block: str
+    nets: tuple
+    other: str
+    gates: tuple
+
+
+# Each switch event freezes the charge on an island of its block. The opening switch
+# joins the island's first net to `other` and is driven from one of `gates`.
+ISLANDS = {
+    "sample1": Island("cds", ("s", "a"), "out", ("az_g",)),
+    "int_in": Island("integrator", ("sum", "l"), "in", ("in_g",)),
+    "sample2": Island("cds", ("s",), "a", ("trk_g",)),
 }
-OWN = "xlux.xcds.xamp."
 
-CATEGORIES = [
-    ("ota_int", "xlux.xint.xamp."),
-    ("ota_cds", "xlux.xcds.xamp."),
-    ("bias", "xlux.xbias."),
-    ("integrator switches", "xlux.xint."),
-    ("cds switches", "xlux.xcds."),
-    ("photodiode shunt", "rpd"),
-    ("bench VREF resistor", "rvref"),
-    ("bench IBIAS resistor", "ribias"),
-]
+# amplifier outputs held still while an island's capacitance is measured
+HELD = [("cds", "out"), ("integrator", "out_int")]
+
+# Slow noise that two events share cancels at OUT when it arrives there with opposite
+# signs. Each entry names the partner and the sign of the shared part in the event's
+# own frozen quantity and in the partner's, with q the charge into the island:
+#   sample 1   q = (Cs + Cd + Cin) V(s) - Cs V(out_int)
+#   int_in     q = -Cf V(out_int)
+#   sample 2   q = Cs V(out_int) - Cs V(s)
+#   hold       V(out) = (Cfb + Cd + Cin)/Cfb V(s)
+# V(out_int) carries the slow noise of the rest, V(s) ota_cds's own. ota_cds's noise
+# at sample 2 has no partner, because it reaches the held output once, as its offset does.
+PARTNERS = {
+    ("sample1", "rest"): ("int_in", -1, -1),
+    ("sample1", "ota_cds"): ("hold", 1, 1),
+    ("int_in", "rest"): ("sample1", -1, -1),
+    ("int_in", "ota_cds"): ("sample1", -1, -1),
+    ("sample2", "rest"): ("sample1", 1, -1),
+    ("sample2", "ota_cds"): None,
+    ("hold", "rest"): ("sample1", 1, 1),
+    ("hold", "ota_cds"): ("sample1", 1, 1),
+}
 
 
 def closed(window, slot):
@@ -137,11 +157,11 @@ def dc_paths(phases, ohms=DC_PATH_OHM):
     return "".join(lines)
 
 
-def circuit(corner, title, phases, photodiode_ac=0, ohms=DC_PATH_OHM):
+def circuit(corner, title, phases, photodiode_ac=0, ohms=DC_PATH_OHM, netlist=None):
     return "".join([
         f"* Mazer-Lux noise, {title}\n",
         corner.header,
-        corner.netlist,
+        corner.netlist if netlist is None else netlist,
         inline(TOP),
         f"""
 Vdd vdd 0 {{vdd}}
@@ -169,122 +189,207 @@ def operating_point():
     return "".join(lines)
 
 
-def combination(weights):
-    """A noiseless source whose voltage is the weighted sum of node voltages."""
-    terms = " + ".join(f"({weight:.6g})*v({node})" for node, weight in weights.items())
-    return f"Ecomb comb 0 vol='{terms}'\n"
-
-
-def noise_deck(corner, event, weights):
-    before, _ = event_states(event)
+def noise_commands(output, source, readings=""):
+    """A .noise sweep of one node, written out as an ASCII raw file."""
     return "".join([
-        circuit(corner, f"{event}, switches just before it", before, photodiode_ac=1),
-        combination(weights),
         ".control\nset num_threads=1\nop\n",
-        operating_point(),
-        "noise v(comb) ipd dec 20 1k 10g 1\n",
+        readings,
+        f"noise v({output}) {source} {SWEEP} 1\n",
         "setplot noise1\nset filetype=ascii\nwrite spectra.raw\n",
         "echo noise_done = 1\n.endc\n.end\n",
     ])
 
 
-def gain_deck(corner, event, probe):
-    """An ac run just after the event, driven at the probe node or by the photodiode."""
+def probe_commands(reads, hertz=GAIN_HZ):
+    """One ac point, printing the real and imaginary parts of each node read."""
+    lines = [".control\nset num_threads=1\n", f"ac lin 1 {hertz:g} {hertz:g}\n"]
+    for index, node in enumerate(reads):
+        lines.append(f"let re{index} = real(v({node}))\nlet im{index} = imag(v({node}))\n"
+                     f"echo v{index}_re = $&re{index}\necho v{index}_im = $&im{index}\n")
+    return "".join(lines) + ".endc\n.end\n"
+
+
+def probe(folder, name, body, reads, hertz=GAIN_HZ):
+    """Run one ac point and return each node's phasor."""
+    wanted = [f"v{index}_{part}" for index in range(len(reads)) for part in ("re", "im")]
+    values = spice.run(folder / name, name, body + probe_commands(reads, hertz), wanted)
+    return [complex(values[f"v{index}_re"], values[f"v{index}_im"]) for index in range(len(reads))]
+
+
+def island_capacitance(phasors, hertz=GAIN_HZ, spread=0.02):
+    """The island's capacitance from the voltages that 1 A of ac current into its first net gives.
+
+    Every net of the island must move with the first, to catch an island that the
+    switch states have split.
+    """
+    first = phasors[0]
+    for index, other in enumerate(phasors[1:], 1):
+        if abs(other - first) > spread * abs(first):
+            raise spice.ReadingError(f"island net {index} moves {abs(other / first):.3g} times the first, "
+                                     "so the island is not one node")
+    capacitance = real_gain(1 / (2j * math.pi * hertz * first), "island capacitance")
+    if not capacitance > 0:
+        raise spice.ReadingError(f"island capacitance {capacitance:.4g} F is not positive")
+    return capacitance
+
+
+def charge_gain(phasor, hertz=CHARGE_HZ):
+    """The held output's volts per coulomb put on the island, from the output phasor for 1 A into it."""
+    return real_gain(2j * math.pi * hertz * phasor, "charge gain")
+
+
+class Design:
+    """The simulated netlist's nets, devices and noise groups."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        devices, self.instances = flatten(circuit(corner, "design", state(0)))
+        schematic = "".join(inline(f"cells/{cell}.spice") for cell in CELLS)
+        self.groups = noise_groups(devices, self.instances, schematic, AMPLIFIERS, CELL_GROUPS)
+        self.paths = set(self.groups)
+
+    def net(self, block, net):
+        return top_net(self.instances, block, net)
+
+    def group(self, source):
+        """The block and noise group of one noise source."""
+        return self.groups[source_device(source, self.paths)]
+
+
+def island_figures(design, event):
+    """Island capacitance and charge gain to the held output, from ac runs just after the event."""
+    corner, island = design.corner, ISLANDS[event]
     _, after = event_states(event)
-    source = f"Iprobe 0 {probe} dc 0 ac 1\n" if probe else ""
-    lines = []
-    for name, node in [("out", "out"), ("s", "xlux.s"), ("out_int", "xlux.out_int"), ("sum", "xlux.sum")]:
-        lines.append(f"let re_{name} = real(v({node}))\nlet im_{name} = imag(v({node}))\n"
-                     f"echo {name}_re = $&re_{name}\necho {name}_im = $&im_{name}\n")
-    return "".join([
-        circuit(corner, f"gains just after {event}", after, 0 if probe else 1, GAIN_PATH_OHM),
-        source,
-        ".control\nset num_threads=1\n",
-        f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}\n",
-        "".join(lines),
-        ".endc\n.end\n",
-    ])
+    nets = [design.net(island.block, net) for net in island.nets]
+    probe_line = f"Iprobe 0 {nets[0]} dc 0 ac 1\n"
+    held = "".join(f"Cheld{index} {design.net(block, net)} 0 1\n" for index, (block, net) in enumerate(HELD))
+    still = circuit(corner, f"island capacitance just after {event}", after, ohms=GAIN_PATH_OHM)
+    capacitance = island_capacitance(probe(corner.folder, f"island_{event}", still + held + probe_line, nets))
+    loose = circuit(corner, f"charge gain just after {event}", after, ohms=GAIN_PATH_OHM)
+    (out,) = probe(corner.folder, f"gain_{event}", loose + probe_line, ["out"], CHARGE_HZ)
+    return capacitance, charge_gain(out)
 
 
-def phasors(corner, event, probe, label):
-    name = f"gain_{event}_{label}"
-    names = [f"{node}_{part}" for node in ("out", "s", "out_int", "sum") for part in ("re", "im")]
-    values = spice.run(corner.folder / name, name, gain_deck(corner, event, probe), names)
-    return {node: complex(values[f"{node}_re"], values[f"{node}_im"]) for node in ("out", "s", "out_int", "sum")}
+def dc_sense(phases, island):
+    """Sources whose summed voltage is minus the current that the bench's dc paths put into the island.
+
+    Returns the lines and the reference node of the sum, "0" when no dc path
+    lands on the island.
+    """
+    lines, node = [], "0"
+    for line in dc_paths(phases).splitlines():
+        name, _, landing = line.split()[:3]
+        if name.lower().startswith("vdc") and landing in island:
+            lines.append(f"Hsense_{name} {name}_sense {node} {name} -1\n")
+            node = f"{name}_sense"
+    return "".join(lines), node
 
 
-def measure_gains(corner):
-    """Charge-sharing gains of the three frozen islands, from ac runs at this corner."""
-    driven = phasors(corner, "sample1", "out", "out")
-    integrating = phasors(corner, "sample1", None, "photodiode")
-    island, ratio = island_gains([(run["out"], run["s"], run["out_int"]) for run in (driven, integrating)])
-    window = phasors(corner, "int_in", "xlux.out_int", "out_int")
-    held = phasors(corner, "sample2", "out", "out")
-    return {
-        "k": ratio,
-        "sample1": island / ratio,
-        "int_in": node_ratio(window["out_int"], window["sum"]),
-        "sample2": node_ratio(held["out"], held["s"]),
-    }
+def event_spectra(design, event):
+    """Each device's spectrum of the event's frozen quantity: charge for a switch event, V(out) for the hold."""
+    corner = design.corner
+    before, _ = event_states(event)
+    netlist, output, extra = None, "out", ""
+    if event in ISLANDS:
+        island = ISLANDS[event]
+        netlist = sense_switch(corner.netlist, island.block, island.nets[0], island.other, island.gates, event)
+
+        # add the dc path's current, so the island's charge stays finite at low frequency
+        extra, reference = dc_sense(before, {design.net(island.block, net) for net in island.nets})
+        output = design.net(island.block, f"isense_{event}")
+        if reference != "0":
+            output += f", {reference}"
+    folder = corner.folder / event
+    deck = (circuit(corner, f"{event}, switches just before it", before, photodiode_ac=1, netlist=netlist)
+            + extra + noise_commands(output, "ipd", operating_point()))
+    point = spice.run(folder, event, deck, ["noise_done", "op_out_int_v", "op_out_v"])
+    print(f"{event}: OUT_INT at {point['op_out_int_v']:.3f} V, OUT at {point['op_out_v']:.3f} V", flush=True)
+    if "Using SPARSE" not in (folder / f"{event}.log").read_text():
+        raise spice.ReadingError(f"{event}: .noise must run on the default sparse solver, because KLU breaks it")
+    freq, _, devices = checked_devices(read_raw(folder / "spectra.raw"))
+    if not any(device.endswith(".rbody") and psd.max() > 0 for device, psd in devices.items()):
+        raise spice.ReadingError(f"{event}: the poly resistors make no noise")
+    if event in ISLANDS:
+        devices = {device: charge_spectrum(freq, psd) for device, psd in devices.items()}
+    return freq, devices
 
 
-def quantities(gains):
-    """The node combination that each event freezes."""
-    return {
-        "sample1": {"xlux.out_int": 1, "xlux.s": -gains["sample1"]},
-        "int_in": {"xlux.out_int": 1, "xlux.sum": -gains["int_in"]},
-        "sample2": {"out": 1, "xlux.s": -gains["sample2"]},
-        "hold": {"out": 1},
-    }
+def pairing(block):
+    return "ota_cds" if block == "ota_cds" else "rest"
 
 
-def output_gain(event, gains):
-    sign, scaled = SIGNS[event]
-    return sign * (gains["k"] if scaled else 1.0)
+def device_variances(event, freq, spectra, gains, blocks, band=None):
+    """Each noise source's share of the held output's variance from one event, in V^2.
+
+    gains holds each event's gain from its frozen quantity to OUT and blocks each
+    source's block. band picks the points of the sweep to integrate over.
+    """
+    gain = gains[event]
+    result = {}
+    for source, psd in spectra.items():
+        partner = PARTNERS[(event, pairing(blocks[source]))]
+        points, values = (freq, psd) if band is None else (freq[band], psd[band])
+        if partner is None:
+            variance = paired_variance(points, values)
+        else:
+            other, own_sign, other_sign = partner
+            sign = int(np.sign(own_sign * other_sign * gain * gains[other]))
+            variance = paired_variance(points, values, delay(event, other), sign)
+        result[source] = gain ** 2 * variance
+    return result
 
 
 def delay(event, partner):
     return abs(EVENTS[event] - EVENTS[partner]) * HALF_CYCLE_S
 
 
-def group(device):
-    return "ota_cds" if device.startswith(OWN) else "rest"
-
-
-def device_variances(event, freq, devices, gains):
-    """Each device's share of the held output's variance from one event, in V^2."""
-    gain = output_gain(event, gains)
-    result = {}
-    for device, psd in devices.items():
-        partner = PARTNERS[(event, group(device))]
-        if partner is None:
-            variance = paired_variance(freq, psd)
-        else:
-            other, own_sign, other_sign = partner
-            sign = int(np.sign(own_sign * other_sign * gain * output_gain(other, gains)))
-            variance = paired_variance(freq, psd, delay(event, other), sign)
-        result[device] = gain ** 2 * variance
-    return result
-
-
-def category(device):
-    for name, prefix in CATEGORIES:
-        if device.startswith(prefix):
-            return name
-    return "other"
-
-
-def breakdown(variances, top=6):
-    """Lines naming the largest contributors of one event and each category's share."""
+def split(variances, groups):
+    """Each noise group's share of one event's variance."""
     whole = sum(variances.values())
-    shares = {}
-    for device, variance in variances.items():
-        shares[category(device)] = shares.get(category(device), 0) + variance
-    lines = ["  " + ", ".join(f"{name} {100 * value / whole:.1f}%"
-                              for name, value in sorted(shares.items(), key=lambda item: -item[1]))]
-    for device in sorted(variances, key=variances.get, reverse=True)[:top]:
-        share, rms = 100 * variances[device] / whole, 1e3 * math.sqrt(max(variances[device], 0))
-        lines.append(f"  {device:<32} {share:5.1f}%  {rms:.4f} mV")
+    shares = dict.fromkeys(GROUPS, 0.0)
+    for source, variance in variances.items():
+        shares[groups[source]] += variance / whole
+    return shares
+
+
+def breakdown(variances, groups, top=6):
+    """Lines giving each group's share of one event and its largest sources."""
+    whole = sum(variances.values())
+    shares = split(variances, groups)
+    lines = ["  " + ", ".join(f"{name} {100 * shares[name]:.1f}%" for name in GROUPS)]
+    for source in sorted(variances, key=variances.get, reverse=True)[:top]:
+        share, rms = 100 * variances[source] / whole, 1e3 * math.sqrt(max(variances[source], 0))
+        lines.append(f"  {source:<32} {groups[source]:<17} {share:5.1f}%  {rms:.4f} mV")
+    return lines
+
+
+def tail_share(event, freq, spectra, gains, blocks):
+    """The share of an event's variance that lies in the sweep's last decade."""
+    whole = sum(device_variances(event, freq, spectra, gains, blocks).values())
+    if not whole > 0:
+        raise spice.ReadingError(f"{event}: no noise at the output")
+    return sum(device_variances(event, freq, spectra, gains, blocks, last_decade(freq)).values()) / whole
+
+
+def check_tails(tails, limit=TAIL_LIMIT):
+    """Print each event's share in the sweep's last decade, and fail when one is above the limit."""
+    for event, tail in tails.items():
+        print(f"{event}: {100 * tail:.3g}% of the variance in the sweep's last decade", flush=True)
+    wide = [event for event, tail in tails.items() if not tail <= limit]
+    if wide:
+        raise spice.ReadingError(f"{', '.join(wide)}: more than {100 * limit:g}% of the variance lies in the "
+                                 "sweep's last decade, so the sweep does not hold the event's noise")
+
+
+def group_table(results):
+    """Lines giving each group's share of every event and of the whole estimate."""
+    whole = sum(sum(variances.values()) for variances, _ in results.values())
+    lines = ["group              " + "".join(f"{event:>10}" for event in results) + "     total"]
+    for name in GROUPS:
+        row = [split(variances, groups)[name] for variances, groups in results.values()]
+        part = sum(variance for variances, groups in results.values()
+                   for source, variance in variances.items() if groups[source] == name)
+        lines.append(f"{name:<19}" + "".join(f"{100 * value:9.1f}%" for value in row) + f"{100 * part / whole:9.1f}%")
     return lines
 
 
@@ -292,39 +397,41 @@ def main():
     corner = spice.Corner()
     print("Estimate from .noise with the switches held at each sampling event. ngspice has no "
           "periodic noise analysis and its devices are silent in transient.", flush=True)
+    design = Design(corner)
 
-    # measure the gains at this corner
-    gains = measure_gains(corner)
-    print(f"k_cs_cfb = {gains['k']:.4g}", flush=True)
-    for event in ("sample1", "int_in", "sample2"):
-        print(f"g_{event} = {gains[event]:.4g}", flush=True)
+    # measure each island and its gain to OUT
+    gains, islands = {"hold": 1.0}, {}
+    for event in ISLANDS:
+        capacitance, gain = island_figures(design, event)
+        gains[event], islands[event] = gain, capacitance
+        print(f"{event}: island {1e12 * capacitance:.4g} pF, {gain * capacitance:.4g} V at OUT per V on it",
+              flush=True)
 
     # run .noise at each event
-    combos = quantities(gains)
-    total = 0.0
-    report = []
+    results, tails, report = {}, {}, []
     for event in EVENTS:
-        folder = corner.folder / event
-        point = spice.run(folder, event, noise_deck(corner, event, combos[event]),
-                          ["noise_done", "op_out_int_v", "op_out_v"])
-        print(f"{event}: OUT_INT at {point['op_out_int_v']:.3f} V, OUT at {point['op_out_v']:.3f} V", flush=True)
-        if "Using SPARSE" not in (folder / f"{event}.log").read_text():
-            raise spice.ReadingError(f"{event}: .noise must run on the default sparse solver, because KLU breaks it")
-        freq, _, devices = checked_devices(read_raw(folder / "spectra.raw"))
-        if not any(device.endswith(".rbody") and psd.max() > 0 for device, psd in devices.items()):
-            raise spice.ReadingError(f"{event}: the poly resistors make no noise")
-        variances = device_variances(event, freq, devices, gains)
-        variance = sum(variances.values())
-        if not variance > 0:
-            raise spice.ReadingError(f"{event}: no noise at the output")
-        total += variance
-        print(f"{event}_mv = {1e3 * math.sqrt(variance):.4g}", flush=True)
-        report += [f"{event}: {1e3 * math.sqrt(variance):.4f} mV at OUT", *breakdown(variances)]
+        freq, spectra = event_spectra(design, event)
+        blocks, groups = {}, {}
+        for source in spectra:
+            blocks[source], groups[source] = design.group(source)
+        variances = device_variances(event, freq, spectra, gains, blocks)
+        tails[event] = tail_share(event, freq, spectra, gains, blocks)
+        results[event] = (variances, groups)
+        rms = math.sqrt(sum(variances.values()))
+        heading = f"{event}: {1e3 * rms:.4f} mV at OUT"
+        if event in ISLANDS:
+            heading += f", {1e15 * rms / abs(gains[event]):.4g} fC rms on {1e12 * islands[event]:.4g} pF"
+        report += [heading, *breakdown(variances, groups)]
 
-    # report contributors and total
+    # check the sweep, then report events, groups and total
+    check_tails(tails)
+    report += ["", *group_table(results)]
     (corner.folder / "breakdown.txt").write_text("\n".join(report) + "\n")
     print("\n".join(report), flush=True)
-    print(f"in_rms_na = {1e9 * math.sqrt(total) / RT_OHM:.4g}")
+    total = sum(sum(variances.values()) for variances, _ in results.values())
+    for event, (variances, _) in results.items():
+        print(f"{event}_mv = {1e3 * math.sqrt(sum(variances.values())):.4g}", flush=True)
+    print(f"in_rms_na = {1e9 * math.sqrt(total) / RT_OHM:.4g}", flush=True)
 
 
 if __name__ == "__main__":

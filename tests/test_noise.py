@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mazer.noise import (checked_devices, device_spectra, frozen_variance, island_gains, node_ratio,
-                         paired_variance, read_raw, sampled_variance, total)
+from mazer import noise_bench
+from mazer.noise import (GROUPS, charge_spectrum, checked_devices, device_spectra, flatten, frozen_variance,
+                         last_decade, noise_groups, paired_variance, parse_netlist, read_raw, real_gain,
+                         sampled_variance, sense_switch, source_device, total)
 from mazer.readings import ReadingError
 
 CASES = Path(__file__).parent / "cases"
@@ -98,51 +100,130 @@ def test_total():
         total([0.1, -0.2])
 
 
-def island_case(island, ratio):
-    # one run driven at OUT (V(out_int) hardly moves), one by the photodiode (V(s) hardly moves)
-    node = [0.3 + 0.8j, 0.02 - 0.01j]
-    source = [0.01j, 5 - 3j]
-    return [((1 + island) * s - ratio * v, s, v) for s, v in zip(node, source)]
+def test_charge_spectrum_known_answer():
+    print("1 pA/rtHz at 1 MHz carries (1e-12 / 2 pi 1e6)^2 C^2/Hz, four times less at 2 MHz")
+    freq = np.array([1e6, 2e6])
+    charge = charge_spectrum(freq, np.array([1e-24, 1e-24]))
+    assert charge == pytest.approx([1e-24 / (2 * np.pi * 1e6) ** 2, 1e-24 / (2 * np.pi * 2e6) ** 2], rel=1e-12)
+    with pytest.raises(ValueError):
+        charge_spectrum(np.array([0, 1e6]), np.array([1e-24, 1e-24]))
 
 
-def test_island_gains_known_answer():
-    print("island gains G = 2.6, k = 0.98 from exact phasors, in both orders")
-    responses = island_case(2.6, 0.98)
-    assert island_gains(responses) == pytest.approx((2.6, 0.98), rel=1e-9)
-    assert island_gains(responses[::-1]) == pytest.approx((2.6, 0.98), rel=1e-9)
-    assert island_gains(island_case(1.3, 0.98))[0] == pytest.approx(1.3, rel=1e-9)
-    assert island_gains(island_case(2.6, 1.96))[1] == pytest.approx(1.96, rel=1e-9)
+def test_last_decade():
+    freq = np.logspace(3, 11, 161)
+    inside = last_decade(freq)
+    assert inside.sum() == 21 and freq[inside][0] == pytest.approx(1e10)
+    with pytest.raises(ValueError):
+        last_decade(np.logspace(3, 3.5, 11))
 
 
-def test_island_gains_catch_a_wrong_sign():
-    print("V(out) built with +k V(out_int) must be refused")
-    flipped = [(out + 2 * 0.98 * v, s, v) for out, s, v in island_case(2.6, 0.98)]
-    with pytest.raises(ValueError):
-        island_gains(flipped)
+def test_real_gain():
+    assert real_gain(-1.7 + 0.017j, "gain") == pytest.approx(-1.7)
+    for bad in (1 + 1j, 0, complex("nan")):
+        with pytest.raises(ReadingError):
+            real_gain(bad, "gain")
 
 
-def test_island_gains_refuse_bad_runs():
-    responses = island_case(2.6, 0.98)
-    with pytest.raises(ValueError):
-        island_gains(responses[:1])
-    with pytest.raises(ValueError):
-        island_gains([responses[0], responses[0]])
-    with pytest.raises(ValueError):
-        island_gains([responses[0], (complex("nan"), 1, 1)])
-    with pytest.raises(ValueError):
-        island_gains([responses[0], (0, 0, 0)])
-    with pytest.raises(ValueError):
-        island_gains([responses[0], (5 + 1j, 0.3 - 2j, 0.1)])
+SAMPLER = (CASES / "noise_sampler.spice").read_text()
 
 
-def test_node_ratio():
-    assert node_ratio(1.7 + 0.017j, 1 + 0.01j) == pytest.approx(1.7)
-    with pytest.raises(ValueError):
-        node_ratio(-1.7, 1)
-    with pytest.raises(ValueError):
-        node_ratio(1 + 1j, 1)
-    with pytest.raises(ValueError):
-        node_ratio(1, 0)
+def test_sense_switch_rewires_the_island_side():
+    print("the sense source sits between the switch and the island, and feeds isense_<label>")
+    text = sense_switch(SAMPLER, "sampler", "isl", "drive", (), "ktc")
+    assert "R1 drive sense_ktc {rswitch}" in text
+    assert "Vsense_ktc sense_ktc isl 0" in text and "Hsense_ktc isense_ktc 0 Vsense_ktc 1" in text
+    assert text.index("Hsense_ktc") < text.index(".ends sampler")
+
+
+def test_sense_switch_refuses_a_missing_or_unclear_switch():
+    with pytest.raises(ReadingError):
+        sense_switch(SAMPLER, "sampler", "isl", "nowhere", (), "ktc")
+    with pytest.raises(ReadingError):
+        sense_switch(SAMPLER, "nocell", "isl", "drive", (), "ktc")
+    twin = SAMPLER.replace("C1 isl 0 1p", "C1 isl 0 1p\nM2 drive g isl 0 nfet")
+    with pytest.raises(ReadingError):
+        sense_switch(twin, "sampler", "isl", "drive", (), "ktc")
+    with pytest.raises(ReadingError):
+        parse_netlist(SAMPLER.replace(".ends sampler", ""))
+
+
+SCHEMATIC = (CASES / "noise_groups.spice").read_text()
+
+# devices of ota_int by their schematic names, and each one's group
+AMPLIFIER_INT = {
+    "xm1": "input pairs", "xm2": "input pairs", "xm3": "input pairs",
+    "xm4": "folding sinks", "xm5": "folding sinks", "xr1a": "folding sinks", "xr1b": "folding sinks",
+    "xm6": "mirror loads", "xm7": "mirror loads", "xm8": "mirror loads", "xm9": "mirror loads",
+    "xm10": "mirror loads", "xm11": "mirror loads",
+    "xr2": "nulling resistors", "xm12": "second stages", "xm13": "second stages",
+    "xm14": "bias", "xr3": "bias", "xm15": "bias", "xm16": "bias", "xr4": "bias", "xcnsink": "bias",
+    "xcvbp": "bias",
+}
+AMPLIFIER_CDS = {
+    "xm1": "input pairs", "xm2": "input pairs", "xm3": "input pairs",
+    "xr1a": "folding sinks", "xr1b": "folding sinks",
+    "xm6": "mirror loads", "xm7": "mirror loads", "xm8": "mirror loads", "xm9": "mirror loads",
+    "xm10": "mirror loads", "xm11": "mirror loads",
+    "xr2": "nulling resistors", "xm12": "second stages", "xm13": "second stages",
+    "xm14": "bias", "xm16": "bias", "xr4": "bias", "xcncasc": "bias",
+}
+
+
+def grouped(name):
+    devices, instances = flatten((CASES / name).read_text())
+    return noise_groups(devices, instances, SCHEMATIC, noise_bench.AMPLIFIERS, noise_bench.CELL_GROUPS)
+
+
+def test_groups_follow_the_nets():
+    print("resistor sinks under folding sinks, the cascode replica under bias, switches by their cell")
+    groups = grouped("noise_groups.spice")
+    expected = {f"xlux.xint.xamp.{name}": ("ota_int", group) for name, group in AMPLIFIER_INT.items()}
+    expected.update({f"xlux.xcds.xamp.{name}": ("ota_cds", group) for name, group in AMPLIFIER_CDS.items()})
+    expected.update({f"xlux.xbias.{name}": ("bias", "bias") for name in ("xb1", "xb2", "xrb")})
+    expected.update({f"xlux.xint.{name}": ("integrator", "switches") for name in ("xnin1", "xsin", "xsfb")})
+    expected.update({"xlux.xcds.xsaz": ("cds", "switches"), "rpd": ("bench", "bench sources"),
+                     "rvref": ("bench", "bench sources")})
+    assert groups == expected
+    assert {group for _, group in groups.values()} == set(GROUPS)
+
+
+def test_groups_hold_on_the_extracted_integrator():
+    print("renumbered devices, swapped ends, split fingers and flattened nets give the schematic's split")
+    schematic, extracted = grouped("noise_groups.spice"), grouped("noise_groups_extracted.spice")
+    counts = {}
+    for label, groups in (("schematic", schematic), ("extracted", extracted)):
+        for path, (block, group) in groups.items():
+            if path.startswith("xlux.xint."):
+                counts.setdefault(label, {}).setdefault((block, group), 0)
+                counts[label][(block, group)] += 1
+    # the extracted case splits one input device and one sink into two fingers each
+    counts["schematic"][("ota_int", "input pairs")] += 1
+    counts["schematic"][("ota_int", "folding sinks")] += 1
+    assert counts["extracted"] == counts["schematic"]
+
+
+def test_a_noisy_device_across_the_block_edge_fails():
+    text = (CASES / "noise_groups_extracted.spice").read_text().replace(
+        "Cw0 xamp_fold1 sum", "Rw0 xamp_fold1 sum")
+    devices, instances = flatten(text)
+    with pytest.raises(ReadingError):
+        noise_groups(devices, instances, SCHEMATIC, noise_bench.AMPLIFIERS, noise_bench.CELL_GROUPS)
+
+
+def test_an_amplifier_without_a_pair_fails():
+    text = SCHEMATIC.replace("XM1 fold1 inn tail", "XM1 fold1 vss tail").replace("XM2 fold2 inp tail",
+                                                                                  "XM2 fold2 vss tail")
+    devices, instances = flatten(text)
+    with pytest.raises(ReadingError):
+        noise_groups(devices, instances, SCHEMATIC, noise_bench.AMPLIFIERS, noise_bench.CELL_GROUPS)
+
+
+def test_noise_sources_find_their_devices():
+    paths = {"xlux.xint.x12", "xlux.xint.x1", "rpd"}
+    assert source_device("xlux.xint.x12", paths) == "xlux.xint.x12"
+    assert source_device("xlux.xint.x1.rbody", paths) == "xlux.xint.x1"
+    with pytest.raises(ReadingError):
+        source_device("xlux.xcds.xm1", paths)
 
 
 def test_raw_file_known_answer():

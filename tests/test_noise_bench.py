@@ -1,6 +1,9 @@
 """Switch states and event combination of the noise bench."""
 
+import importlib.util
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +11,11 @@ import pytest
 
 from mazer import noise_bench, readings, spice
 from mazer.framedeck import inline
+from mazer.noise import charge_spectrum, checked_devices, paired_variance, read_raw, sense_switch
 
 CELLS = ["bias", "ota_int", "integrator", "ota_cds", "cds"]
-GAINS = {"k": 1.0, "sample1": 1.8, "int_in": 1.7, "sample2": 1.8}
+CASES = Path(__file__).parent / "cases"
+GAINS = {"sample1": -5.0e11, "int_in": 1.0e12, "sample2": -5.0e11, "hold": 1.0}
 LEVEL = 1e-14
 
 # read from the frame timing table: int_in int_park int_rst int_fb int_gnd int_ped,
@@ -59,14 +64,16 @@ def test_dc_paths_follow_the_states():
     assert all("noisy=0" in line for line in holding.splitlines() if line.startswith("R"))
 
 
-def test_quantities_carry_the_measured_gains():
-    combos = noise_bench.quantities(GAINS)
-    assert combos["sample1"] == {"xlux.out_int": 1, "xlux.s": -1.8}
-    assert combos["int_in"] == {"xlux.out_int": 1, "xlux.sum": -1.7}
-    assert combos["sample2"] == {"out": 1, "xlux.s": -1.8}
-    assert combos["hold"] == {"out": 1}
-    line = noise_bench.combination(combos["sample1"])
-    assert line == "Ecomb comb 0 vol='(1)*v(xlux.out_int) + (-1.8)*v(xlux.s)'\n"
+def test_dc_path_current_joins_the_sensed_charge():
+    print("the dc path lands on SUM before int_in opens and on S before sample 2, never before sample 1")
+    islands = {"int_in": {"xlux.sum", "xlux.xint.l"}, "sample1": {"xlux.s", "xlux.xcds.a"}, "sample2": {"xlux.s"}}
+    expected = {"int_in": "Vdc_int", "sample1": None, "sample2": "Vdc_cds"}
+    for event, source in expected.items():
+        lines, reference = noise_bench.dc_sense(noise_bench.event_states(event)[0], islands[event])
+        if source is None:
+            assert (lines, reference) == ("", "0")
+        else:
+            assert lines == f"Hsense_{source} {source}_sense 0 {source} -1\n" and reference == f"{source}_sense"
 
 
 def flat(low, high, points=400):
@@ -80,65 +87,134 @@ def white_frozen(freq, delay, sign=-1):
     return LEVEL * (high - low + sign * cosine)
 
 
-@pytest.mark.parametrize("ratio", [1.0, 2.0])
-def test_white_noise_known_answer(ratio):
-    print(f"white noise through every event with Cs/Cfb = {ratio}")
-    freq, psd = flat(1e3, 1e9)
-    gains = dict(GAINS, k=ratio)
-    device = "xlux.xint.xamp.xm1"
-    expected = {
-        "sample1": ratio ** 2 * white_frozen(freq, 1e-6),
-        "int_in": ratio ** 2 * white_frozen(freq, 1e-6),
-        "sample2": white_frozen(freq, 18 * 62.5e-9),
-        "hold": white_frozen(freq, 23.5 * 62.5e-9),
-    }
-    for event, value in expected.items():
-        variance = noise_bench.device_variances(event, freq, {device: psd}, gains)[device]
-        assert variance == pytest.approx(value, rel=1e-6)
+# the partner of each event and block, and the delay in half cycles; every shared part cancels
+KNOWN = {
+    ("sample1", "ota_int"): 32, ("sample1", "ota_cds"): 47,
+    ("int_in", "ota_int"): 32, ("int_in", "ota_cds"): 32,
+    ("sample2", "ota_int"): 36, ("sample2", "ota_cds"): None,
+    ("hold", "ota_int"): 47, ("hold", "ota_cds"): 47,
+}
 
 
-def slow(event, device, signs=None, monkeypatch=None):
+def pairing_misses(module):
+    """Events whose white-noise variance differs from the known pairing."""
+    misses = []
+    for low, high in ((1e3, 1e9), (1, 1e4)):
+        freq, psd = flat(low, high)
+        for (event, block), slots in KNOWN.items():
+            spectra = {"source": psd}
+            variance = module.device_variances(event, freq, spectra, GAINS, {"source": block})["source"]
+            if slots is None:
+                expected = LEVEL * (high - low)
+            else:
+                expected = white_frozen(freq, slots * noise_bench.HALF_CYCLE_S)
+            scale = GAINS[event] ** 2
+            if variance != pytest.approx(scale * expected, rel=1e-6, abs=1e-6 * scale * LEVEL * (high - low)):
+                misses.append((event, block, low))
+    return misses
+
+
+def test_pairing_known_answer():
+    print("white and slow noise through every event and block, against the pairing of double sampling")
+    assert pairing_misses(noise_bench) == []
+
+
+def test_slow_noise_cancels_except_ota_cds_at_sample2():
     freq, psd = flat(1, 1e4)
-    if signs:
-        monkeypatch.setattr(noise_bench, "SIGNS", dict(noise_bench.SIGNS, **signs))
-    return noise_bench.device_variances(event, freq, {device: psd}, GAINS)[device] / (LEVEL * (1e4 - 1))
+    whole = LEVEL * (1e4 - 1)
+    for (event, block), slots in KNOWN.items():
+        variance = noise_bench.device_variances(event, freq, {"x": psd}, GAINS, {"x": block})["x"]
+        share = variance / GAINS[event] ** 2 / whole
+        print(f"{event}, {block}: {share:.3g} of its slow noise stays")
+        assert share == pytest.approx(1, rel=1e-9) if slots is None else share < 1e-2
 
 
-def test_slow_noise_of_the_integrator_cancels():
-    print("ota_int's slow noise leaves every event's share")
-    for event in noise_bench.EVENTS:
-        assert slow(event, "xlux.xint.xamp.xm1") < 1e-2
+def planted(tmp_path, name):
+    """The noise bench with one deliberate test bug applied, as a module of its own."""
+    copy = tmp_path / "noise_bench.py"
+    shutil.copy(noise_bench.__file__, copy)
+    subprocess.run(["patch", "-s", str(copy), str(CASES / name)], check=True)
+    spec = importlib.util.spec_from_file_location(f"planted_{copy.stem}", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_slow_noise_of_ota_cds_enters_once():
-    print("ota_cds's slow noise stays in sample 2 and cancels between sample 1 and the hold")
-    assert slow("sample2", "xlux.xcds.xamp.xm1") == pytest.approx(1, rel=1e-6)
-    assert slow("sample1", "xlux.xcds.xamp.xm1") < 1e-2
-    assert slow("hold", "xlux.xcds.xamp.xm1") < 1e-2
+@pytest.mark.parametrize("name", ["noise_pairing_double.patch", "noise_pairing_sign.patch"])
+def test_planted_pairing_bugs_are_caught(tmp_path, name):
+    print(f"{name}: the known pairing must find it")
+    assert pairing_misses(planted(tmp_path, name))
 
 
-@pytest.mark.parametrize("event", ["sample1", "int_in", "sample2", "hold"])
-def test_a_wrong_sign_in_the_combination_is_caught(event, monkeypatch):
-    print(f"{event} with its sign at OUT flipped keeps its slow noise twice over")
-    sign, scaled = noise_bench.SIGNS[event]
-    device = "xlux.xint.xamp.xm1" if event != "hold" else "xlux.xcds.xamp.xm1"
-    assert slow(event, device, {event: (-sign, scaled)}, monkeypatch) > 1.9
+def test_tail_share_known_answer():
+    print("a flat charge spectrum from 1 kHz to 100 GHz keeps nine tenths of it in the last decade")
+    freq, psd = flat(1e3, 1e11, 161)
+    share = noise_bench.tail_share("sample2", freq, {"x": psd}, GAINS, {"x": "ota_cds"})
+    assert share == pytest.approx(0.9, rel=1e-3)
 
 
-def test_breakdown_ranks_in_either_order():
-    variances = {"xlux.xint.xamp.xm5": 1e-8, "xlux.xcds.xamp.xm4": 3e-8, "rpd": 1e-9}
+def test_tails_above_one_percent_fail():
+    noise_bench.check_tails({"sample1": 0.004, "hold": 0.0099})
+    for tails in ({"sample1": 0.004, "hold": 0.011}, {"hold": 0.011, "sample1": 0.004}, {"int_in": float("nan")}):
+        with pytest.raises(readings.ReadingError):
+            noise_bench.check_tails(tails)
+
+
+def test_group_table_in_either_order():
+    variances = {"a": 3e-8, "b": 1e-8, "c": 1e-9}
+    groups = {"a": "folding sinks", "b": "switches", "c": "bench sources"}
     for order in (variances, dict(reversed(list(variances.items())))):
-        lines = noise_bench.breakdown(order)
-        assert lines[0].strip().startswith("ota_cds 73.2%, ota_int 24.4%, photodiode shunt 2.4%")
-        assert [line.split()[0] for line in lines[1:]] == ["xlux.xcds.xamp.xm4", "xlux.xint.xamp.xm5", "rpd"]
+        lines = noise_bench.group_table({"hold": (order, groups)})
+        assert lines[1].split()[-1] == "73.2%" and lines[1].startswith("folding sinks")
+        ranked = noise_bench.breakdown(order, groups)
+        assert [line.split()[0] for line in ranked[1:]] == ["a", "b", "c"]
 
 
-def test_missing_partner_fails():
-    freq, psd = flat(1e3, 1e6)
-    with pytest.raises(KeyError):
-        noise_bench.device_variances("sample3", freq, {"rpd": psd}, GAINS)
-    with pytest.raises(ValueError):
-        noise_bench.device_variances("hold", freq, {"rpd": psd[:-1]}, GAINS)
+def test_island_capacitance_known_answer():
+    print("1 A at 1 MHz into 2 pF moves the island by 1 / (2 pi 1e6 2e-12) V, lagging a quarter turn")
+    volts = 1 / (2j * np.pi * 1e6 * 2e-12)
+    assert noise_bench.island_capacitance([volts, volts * 1.001]) == pytest.approx(2e-12, rel=1e-9)
+    assert noise_bench.charge_gain(-0.5 / (2j * np.pi * 1e4)) == pytest.approx(-0.5, rel=1e-9)
+    with pytest.raises(readings.ReadingError):
+        noise_bench.island_capacitance([volts, 0.5 * volts])
+    with pytest.raises(readings.ReadingError):
+        noise_bench.island_capacitance([-volts])
+    with pytest.raises(readings.ReadingError):
+        noise_bench.charge_gain(1.0 + 0j)
+
+
+def test_missing_or_garbled_probe_fails(monkeypatch):
+    outputs = {"missing": "v0_re = 1.0\n", "garbled": "v0_re = 1.0.2\nv0_im = 3\n"}
+    for name, text in outputs.items():
+        monkeypatch.setattr(noise_bench.spice, "run", lambda folder, run, deck, wanted: readings.figures(text, wanted))
+        with pytest.raises(readings.ReadingError):
+            noise_bench.probe(Path("unused"), name, "", ["out"])
+
+
+def sampled_charge(folder, ohms):
+    """The kT/C deck's frozen variance in V^2 and its island capacitance."""
+    text = (CASES / "noise_sampler.spice").read_text()
+    header = f"* kT/C\n.param rswitch={ohms}\n.temp 27\n"
+    deck = (header + sense_switch(text, "sampler", "isl", "drive", (), "ktc")
+            + "Vdrive drive 0 dc 0 ac 1\nXs drive isl sampler\n"
+            + noise_bench.noise_commands("xs.isense_ktc", "vdrive"))
+    spice.run(folder, "ktc", deck, ["noise_done"])
+    freq, psd, _ = checked_devices(read_raw(folder / "spectra.raw"))
+    opened = "* kT/C, switch open\n.param rswitch=1e15\n" + text + "Vdrive drive 0 0\nXs drive isl sampler\n"
+    phasors = noise_bench.probe(folder, "island", opened + "Iprobe 0 isl dc 0 ac 1\n", ["isl"])
+    capacitance = noise_bench.island_capacitance(phasors)
+    return paired_variance(freq, charge_spectrum(freq, psd)) / capacitance ** 2, capacitance, freq, psd
+
+
+@pytest.mark.parametrize("ohms", [10e3, 100e3])
+def test_switch_sampling_a_capacitor_gives_kt_over_c(tmp_path, ohms):
+    variance, capacitance, freq, psd = sampled_charge(tmp_path, ohms)
+    expected = 1.380649e-23 * 300.15 / capacitance
+    print(f"{ohms:g} ohm into {1e12 * capacitance:.4g} pF: {variance:.4g} V^2 against kT/C {expected:.4g} V^2")
+    assert variance == pytest.approx(expected, rel=0.02)
+    charge = charge_spectrum(freq, psd)
+    tail = paired_variance(freq[noise_bench.last_decade(freq)], charge[noise_bench.last_decade(freq)])
+    assert tail / paired_variance(freq, charge) < noise_bench.TAIL_LIMIT
 
 
 def typical_corner(folder):
@@ -189,45 +265,3 @@ def test_reset_state_would_put_out_int_at_vref(tmp_path):
     point = operating_point(corner, "reset", phases)
     assert abs(point["op_out_int_v"] - 0.5) < 0.01
     assert abs(point["op_out_int_v"] - noise_bench.CENTRE_V) > 0.3
-
-
-def fake_runs(monkeypatch, broken=None):
-    ratio, island = 0.98, 1.8 * 0.98
-    runs = {
-        "gain_sample1_out": {"s": 0.3 + 0.8j, "out_int": 0.01j},
-        "gain_sample1_photodiode": {"s": 0.02 - 0.01j, "out_int": 5 - 3j},
-        "gain_int_in_out_int": {"sum": 0.1 + 0.02j, "out_int": 0.17 + 0.034j, "s": 0.001, "out": 0.002},
-        "gain_sample2_out": {"s": 0.2 - 0.1j, "out": 0.36 - 0.18j, "out_int": 0.001, "sum": 0.001},
-    }
-    for name in ("gain_sample1_out", "gain_sample1_photodiode"):
-        node = runs[name]
-        node["out"] = (1 + island) * node["s"] - ratio * node["out_int"]
-        node["sum"] = 0.001
-
-    def run(folder, name, deck, wanted):
-        lines = []
-        for node, value in runs[name].items():
-            lines += [f"{node}_re = {complex(value).real!r}", f"{node}_im = {complex(value).imag!r}"]
-        if broken and broken[0] == name:
-            lines = [line for line in lines if not line.startswith(broken[1] + " ")]
-            lines.append(broken[2])
-        return readings.figures("\n".join(lines), wanted)
-
-    monkeypatch.setattr(noise_bench.spice, "run", run)
-    return spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                         "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": "unused"})
-
-
-def test_gains_known_answer(monkeypatch):
-    print("gains from exact phasors: Cs/Cfb 0.98, g 1.8 at sample 1, 1.7 at int_in, 1.8 at sample 2")
-    gains = noise_bench.measure_gains(fake_runs(monkeypatch))
-    assert gains == pytest.approx({"k": 0.98, "sample1": 1.8, "int_in": 1.7, "sample2": 1.8}, rel=1e-9)
-
-
-def test_missing_or_garbled_gain_fails(monkeypatch):
-    with pytest.raises(readings.ReadingError):
-        noise_bench.measure_gains(fake_runs(monkeypatch, ("gain_sample2_out", "s_im", "")))
-    with pytest.raises(readings.ReadingError):
-        noise_bench.measure_gains(fake_runs(monkeypatch, ("gain_int_in_out_int", "sum_re", "sum_re = 1.0.2")))
-    with pytest.raises(ValueError):
-        noise_bench.measure_gains(fake_runs(monkeypatch, ("gain_sample1_photodiode", "s_re", "s_re = -1e9")))

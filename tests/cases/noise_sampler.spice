@@ -1,0 +1,6 @@
+* Sampling switch into a capacitor
+
+.subckt sampler drive isl
+R1 drive isl {rswitch}
+C1 isl 0 1p
+.ends sampler
