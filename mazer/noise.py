@@ -78,6 +78,22 @@ def paired_variance(freq, psd, delay=None, sign=-1):
     return plain + sign * cosine_integral(freq, psd, delay)
 
 
+def weighted_variance(freq, psd, partners):
+    """Variance of one frozen sample whose slow noise is shared with several others.
+
+    partners holds, for each other sample, its delay in seconds and the ratio of its
+    coefficient at the output to this sample's own. The spectrum is weighted by
+    1 + sum of ratio cos(2 pi f delay).
+    """
+    freq, psd = check_spectrum(freq, psd)
+    variance = float(np.trapezoid(psd, freq))
+    for delay, ratio in partners:
+        if not delay > 0 or not np.isfinite(ratio):
+            raise ValueError(f"a partner {delay!r} s away with ratio {ratio!r} cannot be weighted")
+        variance += ratio * cosine_integral(freq, psd, delay)
+    return variance
+
+
 def sampled_variance(freq, psd, delay):
     """Variance of the difference of two samples `delay` apart (weight 4 sin^2(pi f delay))."""
     return 2 * paired_variance(freq, psd, delay, -1)

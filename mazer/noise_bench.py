@@ -9,7 +9,8 @@ import numpy as np
 from mazer import spice
 from mazer.framedeck import inline
 from mazer.noise import (GROUPS, charge_spectrum, checked_devices, flatten, last_decade, noise_groups,
-                         paired_variance, read_raw, real_gain, sense_switch, source_device, top_net)
+                         paired_variance, read_raw, real_gain, sense_switch, source_device, top_net,
+                         weighted_variance)
 
 HALF_CYCLE_S = 31.25e-9
 FRAME = 64
@@ -72,28 +73,45 @@ ISLANDS = {
     "sample2": Island("cds", ("s",), "a", ("trk_g",)),
 }
 
+# Sample 1's gain is read at half cycle 34, once fbo has moved from VREF to OUT. Just
+# after cds_az opens ota_cds has no feedback, and the island's charge does not change
+# while fbo moves, because only Cfb's far plate switches.
+GAIN_SLOTS = {"sample1": 34}
+
 # amplifier outputs held still while an island's capacitance is measured
 HELD = [("cds", "out"), ("integrator", "out_int")]
 
 # Slow noise that two events share cancels at OUT when it arrives there with opposite
 # signs. Each entry names the partner and the sign of the shared part in the event's
 # own frozen quantity and in the partner's, with q the charge into the island:
-#   sample 1   q = (Cs + Cd + Cin) V(s) - Cs V(out_int)
+#   sample 1   q = (Cs + Cd + Cfb + Cin) V(s) - Cs V(out_int)
 #   int_in     q = -Cf V(out_int)
 #   sample 2   q = Cs V(out_int) - Cs V(s)
 #   hold       V(out) = (Cfb + Cd + Cin)/Cfb V(s)
-# V(out_int) carries the slow noise of the rest, V(s) ota_cds's own. ota_cds's noise
-# at sample 2 has no partner, because it reaches the held output once, as its offset does.
+# V(out_int) carries the slow noise of the rest. ota_cds's own noise is not paired here,
+# see CDS_EVENTS.
 PARTNERS = {
     ("sample1", "rest"): ("int_in", -1, -1),
-    ("sample1", "ota_cds"): ("hold", 1, 1),
     ("int_in", "rest"): ("sample1", -1, -1),
     ("int_in", "ota_cds"): ("sample1", -1, -1),
     ("sample2", "rest"): ("sample1", 1, -1),
-    ("sample2", "ota_cds"): None,
     ("hold", "rest"): ("sample1", 1, 1),
-    ("hold", "ota_cds"): ("sample1", 1, 1),
 }
+
+# ota_cds's input noise v reaches OUT through the charge on S at three events. With C1
+# the island at sample 1 and C2 the island of S alone at sample 2,
+#   Cfb V(out) = -C1 v(sample 1) + (C1 - C2) v(sample 2) + C2 v(hold)
+# so its offset and slow noise cancel, and each event's spectrum is weighted by
+# 1 + sum over the other two of (their coefficient / its own) cos(2 pi f delay).
+CDS_EVENTS = ("sample1", "sample2", "hold")
+
+
+def cds_coefficients(islands):
+    """OUT per volt of ota_cds's input noise at each of its events, times Cfb."""
+    first, second = islands["sample1"], islands["sample2"]
+    if not first > second > 0:
+        raise spice.ReadingError(f"islands of {first:.4g} and {second:.4g} F: sample 1's must hold sample 2's")
+    return {"sample1": -first, "sample2": first - second, "hold": second}
 
 
 def closed(window, slot):
@@ -265,7 +283,8 @@ def island_figures(design, event):
     held = "".join(f"Cheld{index} {design.net(block, net)} 0 1\n" for index, (block, net) in enumerate(HELD))
     still = circuit(corner, f"island capacitance just after {event}", after, ohms=GAIN_PATH_OHM)
     capacitance = island_capacitance(probe(corner.folder, f"island_{event}", still + held + probe_line, nets))
-    loose = circuit(corner, f"charge gain just after {event}", after, ohms=GAIN_PATH_OHM)
+    settled = state(GAIN_SLOTS[event]) if event in GAIN_SLOTS else after
+    loose = circuit(corner, f"charge gain after {event}", settled, ohms=GAIN_PATH_OHM)
     (out,) = probe(corner.folder, f"gain_{event}", loose + probe_line, ["out"], CHARGE_HZ)
     return capacitance, charge_gain(out)
 
@@ -318,21 +337,24 @@ def pairing(block):
     return "ota_cds" if block == "ota_cds" else "rest"
 
 
-def device_variances(event, freq, spectra, gains, blocks, band=None):
+def device_variances(event, freq, spectra, gains, blocks, coefficients, band=None):
     """Each noise source's share of the held output's variance from one event, in V^2.
 
-    gains holds each event's gain from its frozen quantity to OUT and blocks each
-    source's block. band picks the points of the sweep to integrate over.
+    gains holds each event's gain from its frozen quantity to OUT, blocks each
+    source's block and coefficients ota_cds's weights of cds_coefficients. band
+    picks the points of the sweep to integrate over.
     """
     gain = gains[event]
     result = {}
     for source, psd in spectra.items():
-        partner = PARTNERS[(event, pairing(blocks[source]))]
         points, values = (freq, psd) if band is None else (freq[band], psd[band])
-        if partner is None:
-            variance = paired_variance(points, values)
+        block = pairing(blocks[source])
+        if block == "ota_cds" and event in CDS_EVENTS:
+            own = coefficients[event]
+            partners = [(delay(event, other), coefficients[other] / own) for other in CDS_EVENTS if other != event]
+            variance = weighted_variance(points, values, partners)
         else:
-            other, own_sign, other_sign = partner
+            other, own_sign, other_sign = PARTNERS[(event, block)]
             sign = int(np.sign(own_sign * other_sign * gain * gains[other]))
             variance = paired_variance(points, values, delay(event, other), sign)
         result[source] = gain ** 2 * variance
@@ -363,12 +385,13 @@ def breakdown(variances, groups, top=6):
     return lines
 
 
-def tail_share(event, freq, spectra, gains, blocks):
+def tail_share(event, freq, spectra, gains, blocks, coefficients):
     """The share of an event's variance that lies in the sweep's last decade."""
-    whole = sum(device_variances(event, freq, spectra, gains, blocks).values())
+    whole = sum(device_variances(event, freq, spectra, gains, blocks, coefficients).values())
     if not whole > 0:
         raise spice.ReadingError(f"{event}: no noise at the output")
-    return sum(device_variances(event, freq, spectra, gains, blocks, last_decade(freq)).values()) / whole
+    band = last_decade(freq)
+    return sum(device_variances(event, freq, spectra, gains, blocks, coefficients, band).values()) / whole
 
 
 def check_tails(tails, limit=TAIL_LIMIT):
@@ -406,6 +429,7 @@ def main():
         gains[event], islands[event] = gain, capacitance
         print(f"{event}: island {1e12 * capacitance:.4g} pF, {gain * capacitance:.4g} V at OUT per V on it",
               flush=True)
+    coefficients = cds_coefficients(islands)
 
     # run .noise at each event
     results, tails, report = {}, {}, []
@@ -414,8 +438,8 @@ def main():
         blocks, groups = {}, {}
         for source in spectra:
             blocks[source], groups[source] = design.group(source)
-        variances = device_variances(event, freq, spectra, gains, blocks)
-        tails[event] = tail_share(event, freq, spectra, gains, blocks)
+        variances = device_variances(event, freq, spectra, gains, blocks, coefficients)
+        tails[event] = tail_share(event, freq, spectra, gains, blocks, coefficients)
         results[event] = (variances, groups)
         rms = math.sqrt(sum(variances.values()))
         heading = f"{event}: {1e3 * rms:.4f} mV at OUT"

@@ -89,23 +89,43 @@ def white_frozen(freq, delay, sign=-1):
 
 # the partner of each event and block, and the delay in half cycles; every shared part cancels
 KNOWN = {
-    ("sample1", "ota_int"): 32, ("sample1", "ota_cds"): 47,
-    ("int_in", "ota_int"): 32, ("int_in", "ota_cds"): 32,
-    ("sample2", "ota_int"): 36, ("sample2", "ota_cds"): None,
-    ("hold", "ota_int"): 47, ("hold", "ota_cds"): 47,
+    ("sample1", "ota_int"): 32, ("int_in", "ota_int"): 32, ("int_in", "ota_cds"): 32,
+    ("sample2", "ota_int"): 36, ("hold", "ota_int"): 47,
 }
+
+# ota_cds at its three events: islands of 3.0 and 2.1 pF give -3.0, 0.9 and 2.1 times v/Cfb
+ISLANDS = {"sample1": 3.0e-12, "sample2": 2.1e-12}
+COEFFICIENTS = {"sample1": -3.0e-12, "sample2": 0.9e-12, "hold": 2.1e-12}
+SLOTS = {"sample1": 32, "sample2": 68, "hold": 79}
+
+
+def flat_cosine(freq, delay):
+    low, high = freq[0], freq[-1]
+    return (np.sin(2 * np.pi * high * delay) - np.sin(2 * np.pi * low * delay)) / (2 * np.pi * delay)
+
+
+def cds_expected(freq, event):
+    """White noise through ota_cds's three events, weighted by the other two coefficients."""
+    weight = freq[-1] - freq[0]
+    for other in SLOTS:
+        if other != event:
+            ratio = COEFFICIENTS[other] / COEFFICIENTS[event]
+            weight += ratio * flat_cosine(freq, abs(SLOTS[other] - SLOTS[event]) * noise_bench.HALF_CYCLE_S)
+    return LEVEL * weight
 
 
 def pairing_misses(module):
     """Events whose white-noise variance differs from the known pairing."""
     misses = []
+    coefficients = module.cds_coefficients(ISLANDS)
+    cases = list(KNOWN.items()) + [((event, "ota_cds"), None) for event in SLOTS]
     for low, high in ((1e3, 1e9), (1, 1e4)):
         freq, psd = flat(low, high)
-        for (event, block), slots in KNOWN.items():
+        for (event, block), slots in cases:
             spectra = {"source": psd}
-            variance = module.device_variances(event, freq, spectra, GAINS, {"source": block})["source"]
+            variance = module.device_variances(event, freq, spectra, GAINS, {"source": block}, coefficients)["source"]
             if slots is None:
-                expected = LEVEL * (high - low)
+                expected = cds_expected(freq, event)
             else:
                 expected = white_frozen(freq, slots * noise_bench.HALF_CYCLE_S)
             scale = GAINS[event] ** 2
@@ -114,19 +134,38 @@ def pairing_misses(module):
     return misses
 
 
+def test_cds_coefficients_known_answer():
+    print("islands of 3.0 and 2.1 pF give -3.0, 0.9 and 2.1 pF, summing to zero")
+    coefficients = noise_bench.cds_coefficients(ISLANDS)
+    assert coefficients == pytest.approx(COEFFICIENTS, rel=1e-12)
+    assert sum(coefficients.values()) == pytest.approx(0, abs=1e-24)
+    with pytest.raises(spice.ReadingError):
+        noise_bench.cds_coefficients({"sample1": 2.1e-12, "sample2": 3.0e-12})
+
+
 def test_pairing_known_answer():
     print("white and slow noise through every event and block, against the pairing of double sampling")
     assert pairing_misses(noise_bench) == []
 
 
-def test_slow_noise_cancels_except_ota_cds_at_sample2():
+def test_slow_noise_cancels_at_every_event():
     freq, psd = flat(1, 1e4)
     whole = LEVEL * (1e4 - 1)
-    for (event, block), slots in KNOWN.items():
-        variance = noise_bench.device_variances(event, freq, {"x": psd}, GAINS, {"x": block})["x"]
+    cases = list(KNOWN) + [(event, "ota_cds") for event in SLOTS]
+    for event, block in cases:
+        variance = noise_bench.device_variances(event, freq, {"x": psd}, GAINS, {"x": block}, COEFFICIENTS)["x"]
         share = variance / GAINS[event] ** 2 / whole
         print(f"{event}, {block}: {share:.3g} of its slow noise stays")
-        assert share == pytest.approx(1, rel=1e-9) if slots is None else share < 1e-2
+        assert abs(share) < 1e-2
+
+
+def test_fast_noise_is_counted_once_per_event():
+    print("far above the sample rate each event keeps its whole white noise, ota_cds's too")
+    freq, psd = flat(1e9, 1e11)
+    whole = LEVEL * (1e11 - 1e9)
+    for event in SLOTS:
+        variance = noise_bench.device_variances(event, freq, {"x": psd}, GAINS, {"x": "ota_cds"}, COEFFICIENTS)["x"]
+        assert variance / GAINS[event] ** 2 == pytest.approx(whole, rel=1e-3)
 
 
 def planted(tmp_path, name):
@@ -140,7 +179,8 @@ def planted(tmp_path, name):
     return module
 
 
-@pytest.mark.parametrize("name", ["noise_pairing_double.patch", "noise_pairing_sign.patch"])
+@pytest.mark.parametrize("name", ["noise_pairing_double.patch", "noise_pairing_sign.patch",
+                                  "noise_cds_weight_sign.patch"])
 def test_planted_pairing_bugs_are_caught(tmp_path, name):
     print(f"{name}: the known pairing must find it")
     assert pairing_misses(planted(tmp_path, name))
@@ -149,7 +189,7 @@ def test_planted_pairing_bugs_are_caught(tmp_path, name):
 def test_tail_share_known_answer():
     print("a flat charge spectrum from 1 kHz to 100 GHz keeps nine tenths of it in the last decade")
     freq, psd = flat(1e3, 1e11, 161)
-    share = noise_bench.tail_share("sample2", freq, {"x": psd}, GAINS, {"x": "ota_cds"})
+    share = noise_bench.tail_share("sample2", freq, {"x": psd}, GAINS, {"x": "ota_cds"}, COEFFICIENTS)
     assert share == pytest.approx(0.9, rel=1e-3)
 
 
