@@ -11,11 +11,11 @@ XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=224 L=0.7 nf=8 ad=31.36 as=36.96 
 
 * Sink replica
 * The sinks are resistors, so their current is the fold voltage over R. The replica runs
-* 7 uA through a cascode at the main cascodes' density into 5.0 times a sink's resistance,
+* 3.5 uA through a cascode at the main cascodes' density into 9.6 times a sink's resistance,
 * which puts the fold nodes where each sink carries 35 uA at every resistor corner.
-XM14 ncasc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=0.7 nf=2 ad=7.84 as=15.68 pd=57.12 ps=114.24  $ 7 uA, a quarter of the tail
-XM16 ncasc ncasc nref vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.8 as=5.8 pd=21.4 ps=42.8  $ 0.35 uA/um, as the main cascodes
-XR4 nref vss vss sky130_fd_pr__res_high_po W=1.41 L=108  $ 5.0 times a sink within 1.2% over the corners
+XM14 ncasc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=0.7 nf=2 ad=3.92 as=7.84 pd=29.12 ps=58.24  $ 3.5 uA, an eighth of the tail
+XM16 ncasc ncasc nref vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.4 as=2.9 pd=11.4 ps=22.8  $ 0.35 uA/um, as the main cascodes
+XR4 nref vss vss sky130_fd_pr__res_high_po W=1.41 L=206  $ 9.6 times a sink, the narrow replica cascode needs a little less
 XCNCASC vss ncasc vss vss sky130_fd_pr__nfet_01v8 W=24 L=10 nf=2 m=2 ad=3.48 as=3.48 pd=26 ps=26  $ 4 pF keeps the cascode gate quiet
 
 * Folding sinks
@@ -31,9 +31,9 @@ XM9 first vbpc top2 vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=4 ad=6.72 as=10.32
 * Degenerated mirror load
 * The resistors set the loads' noise, a quarter of a bare load's, and the short
 * devices keep the mirror pole where the landed load had it.
-XR5A vdd deg1 vss sky130_fd_pr__res_high_po W=2 L=33.5  $ 5.4k, 0.12 V at 22 uA leaves the load its margin at slow
-XR5B vdd deg2 vss sky130_fd_pr__res_high_po W=2 L=33.5  $ matched to XR5A, mismatch stored with the offset
-XM10 top1 mirror deg1 vdd sky130_fd_pr__pfet_01v8 W=36 L=0.5 nf=4 ad=5.04 as=7.74 pd=37.76 ps=56.64  $ gm near 2.3/R, wide for its VSD margin
+XR5A vdd deg1 vss sky130_fd_pr__res_high_po W=2 L=27.3  $ 4.4k, 0.10 V at 22 uA leaves the load its margin at fast
+XR5B vdd deg2 vss sky130_fd_pr__res_high_po W=2 L=27.3  $ matched to XR5A, mismatch stored with the offset
+XM10 top1 mirror deg1 vdd sky130_fd_pr__pfet_01v8 W=36 L=0.5 nf=4 ad=5.04 as=7.74 pd=37.76 ps=56.64  $ gm near 2/R, wide for its VSD margin
 XM11 top2 mirror deg2 vdd sky130_fd_pr__pfet_01v8 W=36 L=0.5 nf=4 ad=5.04 as=7.74 pd=37.76 ps=56.64  $ its mismatch is stored with the offset
 
 * Output stage
