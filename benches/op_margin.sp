@@ -58,5 +58,15 @@ let fold_cds_mv = 1000*v(xcds.fold1)
 echo "fold_cds_mv = $&fold_cds_mv"
 echo "sink_ratio_int = $&sink_int"
 echo "sink_ratio_cds = $&sink_cds"
+
+* print the lowest fold voltages at which each sink still carries its tail current
+* A resistor sink's current falls in proportion to its fold voltage. A transistor sink keeps
+* its current until its drain falls by its margin, where it reaches triode.
+let fold_cds_tail_mv = fold_cds_mv/sink_cds
+let fold_int_mv = 1000*v(xint.fold1)
+let fold_int_edge_mv = fold_int_mv - 1000*(@m.xint.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+echo "fold_cds_tail_mv = $&fold_cds_tail_mv"
+echo "fold_int_mv = $&fold_int_mv"
+echo "fold_int_edge_mv = $&fold_int_edge_mv"
 .endc
 .end
