@@ -138,4 +138,4 @@ Cause: with the offset stored, sample 1 weighs ota_cds's input noise by the whol
 
 ## Noise bench reading sample 1 without feedback
 
-With Cfb's output plate on VREF during auto-zero, the noise bench failed on the new ota_cds with "charge gain is not a settled real figure" at sample 1. The bench read sample 1's charge gain in the state just after cds_az opens, where fbo is still on VREF and ota_cds has no feedback. The charge on S does not change while fbo moves, because only Cfb's far plate switches, so the bench now reads sample 1's gain at half cycle 34, with fbo on OUT. ota_cds's own noise reaches OUT at three events with weights that sum to zero (-C1, C1 - C2 and C2 over Cfb for sample 1, sample 2 and the hold), so its pairing with one partner was replaced by a weighting over all three, tested against white noise with a known answer and by two planted weighting bugs.
+With Cfb's output plate on VREF during auto-zero, the noise bench failed on the new ota_cds with "charge gain is not a settled real figure" at sample 1. The bench read sample 1's charge gain in the state just after cds_az opens, where fbo is still on VREF and ota_cds has no feedback. The charge on S does not change while fbo moves, because only Cfb's far plate switches, so the bench now reads sample 1's gain at half cycle 34, with fbo on OUT. ota_cds's own noise reaches OUT at three events with weights that sum to zero (-C1, C1 - C2 and C2 over Cfb for sample 1, sample 2 and the hold), so its pairing with one partner was replaced by a weighting over all three, tested against white noise with a known answer and by a planted bug that flips sample 2's weight.
