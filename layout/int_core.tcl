@@ -105,10 +105,10 @@ set pedestal_um 10.1
 # Count the switches, the first devices above, whose source and drain face the analog channel
 set switch_count 34
 
-# Fold the logic after this device into a lower row
-set fold_after XPGND3
+# Stack the driver rows above the switch row, lowest first, each named by its last device
+set driver_rows {XPGND3 XPPED2}
 
-# Cross from the phase channel to the input channel after these devices
+# Cross from a driver row's output channel to its gate channel after these devices
 set crossings {
     XPRST1 rst_b XPRST2 rst_g XPIN1 in_b XPIN2 in_g XPPARK1 park_b XPPARK2 park_g
     XPFB1 fb_b XPFB2 fb_g XPGND1 gnd_b XPGND2 gnd_g
@@ -262,11 +262,10 @@ proc pin {net x y channel} {
     lappend pins [list $net $x $y $channel]
 }
 
-# Place one MOS device and return its right edge.
+# Place one MOS device with its gate contacts on the given side, and return its outline.
 # Fingers share diffusion with every gate contact on one side, because at L = 0.15 the generator would
 # otherwise alternate them top and bottom. A strap of poly, li and metal1 over the contact row merges the pads.
-proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
-    global tops
+proc mos {name type w l nf drain gate source x y side part sd_channel gate_channel} {
     set generator sky130_fd_pr__${type}fet_01v8
     set gate_layer [expr {$type eq "n" ? "nmos" : "pmos"}]
     set contact_layer [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
@@ -276,7 +275,7 @@ proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
     dict set params l $l
     dict set params nf $nf
     dict set params min_allc 0
-    if {$part eq "switch"} {
+    if {$side eq "top"} {
         dict set params topc 1
         dict set params botc 0
     } else {
@@ -288,7 +287,6 @@ proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
     set metal [dict get $boxes metal1]
     set ring [dict get $boxes locali]
     set whole [dict get $boxes whole]
-    dict set tops $y [expr {max([dict get $tops $y], [lindex $whole 3])}]
     set middle [centre_y $gate_box]
 
     # Strap the gate contacts of a multi-finger device
@@ -299,8 +297,8 @@ proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
         }
     }
 
-    # Take the gate pad from the top of a switch and the bottom of logic
-    if {$part eq "switch"} {
+    # Take the gate pad from its own side, and tie sources to the ring on the other
+    if {$side eq "top"} {
         pin $gate [centre_x $gate_box] [expr {[lindex $metal 3] - 23}] $gate_channel
         set ring_y [expr {[lindex $ring 1] + 17}]
     } else {
@@ -340,9 +338,9 @@ proc mos {name type w l nf drain gate source x y part sd_channel gate_channel} {
         set tie_x [expr {[lindex $ring 0] + 17}]
         set tie_y [expr {[lindex $ring 3] - 17}]
         mcon $tie_x $tie_y
-        pin vss $tie_x $tie_y phase
+        pin vss $tie_x $tie_y $gate_channel
     }
-    return [lindex $whole 2]
+    return $whole
 }
 
 # Measure the unit and plate cells
@@ -494,14 +492,13 @@ set pedestal_plate [dict get $boxes mimcapcontact]
 set pedestal_whole [dict get $boxes whole]
 set pedestal_x [centre_x $pedestal_cap]
 set pedestal_top [lindex $pedestal_whole 3]
-set tops [dict create $row_y [expr {$pedestal_top + [u 1.4]}]]
 
 # Bring the pedestal plate's bottom plate up to the phase channel
 rect metal3 [expr {$pedestal_x - 60}] [expr {$pedestal_top - 60}] [expr {$pedestal_x + 60}] [expr {$pedestal_top + [u 0.6]}]
 via2 $pedestal_x [expr {$pedestal_top + [u 0.5]}]
 rect metal2 [expr {$pedestal_x - 40}] [expr {$pedestal_top + [u 0.5]}] [expr {$pedestal_x + 40}] [expr {$pedestal_top + [u 1.1]}]
 via1 $pedestal_x [expr {$pedestal_top + [u 1.1]}]
-pin ped_plate $pedestal_x [expr {$pedestal_top + [u 1.1]}] phase
+pin ped_plate $pedestal_x [expr {$pedestal_top + [u 1.1]}] over0
 
 # Bring the top plate down to sum
 set sum_y [dict get $analog_y sum]
@@ -520,73 +517,171 @@ foreach {name type w l nf drain gate source} [lrange $devices 0 [expr {$switch_c
 }
 set switch_gap [expr {max([u 0.6], ($array_right - $switch_start - $switch_cells * [u 2.2]) / $switch_cells)}]
 
-# Raise the lower logic row enough for one input track per gate net
-set upper {}
-set lower_gates {}
-set lower_drains {}
-set switch_gates {}
-set folded 0
-set index 0
-foreach {name type w l nf drain gate source} $devices {
-    if {$index < $switch_count} {
-        lappend switch_gates $gate
-    } elseif {$folded} {
-        if {$gate ni $lower_gates} { lappend lower_gates $gate }
-        if {$drain ni $lower_drains} { lappend lower_drains $drain }
-    } else {
-        lappend upper $drain $gate
+# Split the devices into the switch row and the driver rows
+set row_devices [list [lrange $devices 0 [expr {$switch_count * 8 - 1}]]]
+set first [expr {$switch_count * 8}]
+foreach last $driver_rows {
+    set end [lsearch -exact $devices $last]
+    if {$end < $first || $end % 8 != 0} {
+        puts "int_core: no driver row can end at $last"
+        quit -noprompt
     }
-    if {$name eq $fold_after} { set folded 1 }
-    incr index
+    lappend row_devices [lrange $devices $first [expr {$end + 7}]]
+    set first [expr {$end + 8}]
 }
-set lower_y [expr {[u 2.6] + ([llength $lower_gates] - 1) * $logic_step}]
-dict set tops $lower_y $lower_y
-
-# Find the lower row outputs that rise to the phase channel
-set risers {}
-foreach net $lower_drains {
-    if {$net in $switch_gates || $net in $upper || $net eq "ped_plate"} { lappend risers $net }
+if {$first != [llength $devices]} {
+    puts "int_core: the devices after [lindex $driver_rows end] have no row"
+    quit -noprompt
+}
+set row_count [llength $row_devices]
+set channels {analog over0}
+for {set row 1} {$row < $row_count} {incr row} {
+    lappend channels under$row over$row
 }
 
-# Place the switches and the upper logic, then the lower logic row
-set columns {}
+# Place the switch row
+set switch_top [expr {$pedestal_top + [u 1.4]}]
 set x $switch_start
-set index 0
-set y $row_y
-set channels {phase input}
-foreach {name type w l nf drain gate source} $devices {
-    if {$index == $switch_count} {
-        set logic_start [expr {max($x, $array_right) + [u 8.0]}]
-        set x [expr {$logic_start + [llength $risers] * $logic_step + [u 1.0]}]
-        set logic_x $x
-    }
-    if {$index < $switch_count} {
-        set part switch
-        set sd_channel analog
-        set gate_channel phase
-    } else {
-        set part logic
-        lassign $channels sd_channel gate_channel
-    }
-    set x [mos $name $type $w $l $nf $drain $gate $source $x $y $part $sd_channel $gate_channel]
-    set gap [expr {$part eq "switch" ? $switch_gap : [u 0.6]}]
-    if {[dict exists $crossings $name]} {
-        lappend columns [list [dict get $crossings $name] [expr {$x + [u 0.7]}] $channels]
-        set gap [u 1.4]
-    }
-    set x [expr {$x + $gap}]
-    if {$name eq $fold_after} {
-        set upper_end $x
-        set x $logic_x
-        set y $lower_y
-        set channels {phase2 input2}
-    }
-    incr index
+foreach {name type w l nf drain gate source} [lindex $row_devices 0] {
+    set whole [mos $name $type $w $l $nf $drain $gate $source $x $row_y top switch analog over0]
+    set switch_top [expr {max($switch_top, [lindex $whole 3])}]
+    set x [expr {[lindex $whole 2] + $switch_gap}]
 }
-set vss_x [expr {max($x, $upper_end) + [u 1.0]}]
+set right_end $x
+
+# Place the driver rows far above the core, to be lowered once the channels under them are packed.
+# Every row has its own channel on each side, because pins reaching up from one row and down from the next
+# would meet wherever two of them share an x. Odd rows face their gates up and even rows down.
+set columns {}
+set driver_boxes {}
+set park_y [u 1000]
+for {set row 1} {$row < $row_count} {incr row} {
+    if {$row % 2} {
+        lassign [list top under$row over$row] side sd_channel gate_channel
+    } else {
+        lassign [list bottom over$row under$row] side sd_channel gate_channel
+    }
+    set y [expr {$park_y + $row * [u 100]}]
+    set top $y
+    set x 0
+    set names {}
+    set first_pin [llength $pins]
+    set first_column [llength $columns]
+    foreach {name type w l nf drain gate source} [lindex $row_devices $row] {
+        set whole [mos $name $type $w $l $nf $drain $gate $source $x $y $side logic $sd_channel $gate_channel]
+        set top [expr {max($top, [lindex $whole 3])}]
+        set x [expr {[lindex $whole 2] + [u 0.6]}]
+        if {[dict exists $crossings $name]} {
+            lappend columns [list [dict get $crossings $name] [expr {[lindex $whole 2] + [u 0.7]}] [list $sd_channel $gate_channel]]
+            set x [expr {[lindex $whole 2] + [u 1.4]}]
+        }
+        lappend names $name
+    }
+    dict set driver_boxes $row [list $y $top $x $names $first_pin [llength $pins] $first_column [llength $columns]]
+}
+puts "int_core: placed [expr {[llength $devices] / 8}] devices in [expr {$row_count - 1}] driver rows, [llength $pins] pins"
+
+# Move a driver row with its pins and crossings
+proc lift {row dx dy} {
+    global driver_boxes pins columns
+    lassign [dict get $driver_boxes $row] y top right names first_pin last_pin first_column last_column
+    box values [u -10] [expr {$y - [u 5]}] [u 2000] [expr {$top + [u 5]}]
+    select area
+    foreach name $names {
+        select more cell $name
+    }
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+    for {set index $first_pin} {$index < $last_pin} {incr index} {
+        lassign [lindex $pins $index] net pin_x pin_y channel
+        lset pins $index [list $net [expr {$pin_x + $dx}] [expr {$pin_y + $dy}] $channel]
+    }
+    for {set index $first_column} {$index < $last_column} {incr index} {
+        lset columns $index 1 [expr {[lindex $columns $index 1] + $dx}]
+    }
+    dict set driver_boxes $row [list [expr {$y + $dy}] [expr {$top + $dy}] [expr {$right + $dx}] $names \
+        $first_pin $last_pin $first_column $last_column]
+}
+
+# Check whether the crossings join every channel a net has pins in
+proc joined {used links} {
+    set reached [lrange $used 0 0]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach link $links {
+            lassign $link a b
+            if {($a in $reached) != ($b in $reached)} {
+                lappend reached [expr {$a in $reached ? $b : $a}]
+                set grown 1
+            }
+        }
+    }
+    foreach channel $used {
+        if {$channel ni $reached} { return 0 }
+    }
+    return 1
+}
+
+# Find the nets whose channels no crossing joins, such as a driver output and the switch gate it feeds
+set net_channels {}
+foreach item $pins {
+    lassign $item net x y channel
+    if {$net in {vss vdd}} continue
+    if {![dict exists $net_channels $net] || $channel ni [dict get $net_channels $net]} {
+        dict lappend net_channels $net $channel
+    }
+}
+set links {}
+foreach column $columns {
+    lassign $column net x pair
+    dict lappend links $net $pair
+}
+set risers {}
+dict for {net used} $net_channels {
+    set net_links [expr {[dict exists $links $net] ? [dict get $links $net] : {}}]
+    if {[joined $used $net_links]} continue
+    if {"analog" in $used} {
+        puts "int_core: $net would have to rise through the switch row"
+        quit -noprompt
+    }
+    set order [lsort -integer [lmap channel $used {lsearch $channels $channel}]]
+    lappend risers $net [lmap index $order {lindex $channels $index}]
+}
+
+# Run the risers up the left end over the pedestal plate, clear of every pin rising from the switch row
+proc clear {x blocked} {
+    foreach other $blocked {
+        if {abs($other - $x) < [u 0.6]} { return 0 }
+    }
+    return 1
+}
+set blocked {}
+foreach item $pins {
+    lassign $item net x y channel
+    if {$channel eq "over0" && $y < $park_y} { lappend blocked $x }
+}
+set x $array_x
+foreach {net used} $risers {
+    while {![clear $x $blocked]} {
+        incr x $logic_step
+    }
+    lappend columns [list $net $x $used]
+    incr x $logic_step
+}
+
+# Start every driver row right of the risers
+set row_left [expr {$x + [u 0.6]}]
+set logic_end $row_left
+for {set row 1} {$row < $row_count} {incr row} {
+    lift $row $row_left 0
+    set logic_end [expr {max($logic_end, [lindex [dict get $driver_boxes $row] 2])}]
+}
+set vss_x [expr {max($right_end, $logic_end, $array_right) + [u 1.0]}]
 set vdd_x [expr {$vss_x + [u 1.0]}]
 set right_edge [expr {$vdd_x + [u 1.5]}]
-puts "int_core: placed [expr {[llength $devices] / 8}] devices, [llength $pins] pins"
+puts "int_core: [expr {[llength $risers] / 2}] risers, driver rows from x [format %.2f [expr {$row_left / 200.0}]] to [format %.2f [expr {$logic_end / 200.0}]]"
 
 # Run the metal5 lines from the array up to their analog tracks
 set tie_y [expr {$line_bottom + $row_step}]
@@ -630,46 +725,54 @@ proc widen {spans net x} {
     }
     return $spans
 }
-set spans [dict create analog {} phase {} input {} phase2 {} input2 {}]
+set top_channel [lindex $channels end]
+set spans [dict create]
+foreach channel $channels {
+    dict set spans $channel {}
+}
 foreach item $pins {
     lassign $item net x y channel
-    if {$net eq "vdd" && $channel eq "phase"} continue
+    if {$net eq "vdd" && $channel eq $top_channel} continue
     dict set spans $channel [widen [dict get $spans $channel] $net $x]
 }
 foreach {net x} $analog_extra {
     dict set spans analog [widen [dict get $spans analog] $net $x]
 }
 foreach column $columns {
-    lassign $column net x pair
-    foreach channel $pair {
+    lassign $column net x used
+    foreach channel $used {
         dict set spans $channel [widen [dict get $spans $channel] $net $x]
     }
 }
-set index 0
-foreach net $risers {
-    set x [expr {$logic_start + $index * $logic_step}]
-    lappend columns [list $net $x {phase2 phase}]
-    foreach channel {phase phase2} {
-        dict set spans $channel [widen [dict get $spans $channel] $net $x]
+foreach channel $channels {
+    foreach {net x} [list vss $vss_x vdd $vdd_x] {
+        if {[dict exists $spans $channel $net]} {
+            dict set spans $channel [widen [dict get $spans $channel] $net $x]
+        }
     }
-    incr index
 }
-foreach channel {phase phase2} {
-    dict set spans $channel [widen [dict get $spans $channel] vss $vss_x]
-}
-dict set spans phase2 [widen [dict get $spans phase2] vdd $vdd_x]
 foreach net {vref sum out_int} {
     dict set spans analog [widen [dict get $spans analog] $net 0]
 }
 set in_x [u 0.5]
 dict set spans analog [widen [dict get $spans analog] in $in_x]
-set ports {int_in int_park int_rst int_fb int_gnd int_ped trim5 trim4 trim3 trim2 trim1 trim0}
+
+# Take every gate that no device drives as a port at the right edge
+set driven {}
+foreach {name type w l nf drain gate source} $devices {
+    lappend driven $drain
+}
+set ports {}
+foreach {name type w l nf drain gate source} $devices {
+    if {$gate ni $driven && $gate ni $ports} { lappend ports $gate }
+}
 set port_channel {}
 foreach net $ports {
-    foreach channel {input input2} {
+    foreach channel $channels {
         if {[dict exists $spans $channel $net]} {
             dict set spans $channel [widen [dict get $spans $channel] $net $right_edge]
             dict set port_channel $net $channel
+            break
         }
     }
 }
@@ -699,27 +802,32 @@ proc pack {spans} {
     }
     return $tracks
 }
+
+# Pack each channel from the switch row up, and lower each driver row onto the channel under it
 set track_y [dict create analog $analog_y]
-set depth {}
-foreach {channel base step} [list \
-        phase [expr {[dict get $tops $row_y] + [u 1.0]}] $logic_step \
-        input [expr {$row_y - [u 1.0]}] -$logic_step \
-        phase2 [expr {[dict get $tops $lower_y] + [u 1.0]}] $logic_step \
-        input2 [expr {$lower_y - [u 1.0]}] -$logic_step] {
+set base [expr {$switch_top + [u 1.0]}]
+foreach channel [lrange $channels 1 end] {
+    if {[string match under* $channel]} {
+        set row [string range $channel 5 end]
+    } else {
+        set row -1
+    }
     dict set track_y $channel {}
     set count 0
     dict for {net track} [pack [dict get $spans $channel]] {
-        dict set track_y $channel $net [expr {$base + $track * $step}]
+        dict set track_y $channel $net [expr {$base + $track * $logic_step}]
         set count [expr {max($count, $track + 1)}]
     }
-    dict set depth $channel [expr {$base + ($count - 1) * $step}]
+    set depth [expr {$base + ($count - 1) * $logic_step}]
     puts "int_core: $channel channel, $count tracks"
+    if {$row > 0} {
+        lift $row 0 [expr {$depth + [u 1.0] - [lindex [dict get $driver_boxes $row] 0]}]
+        set base [expr {[lindex [dict get $driver_boxes $row] 1] + [u 1.0]}]
+    } else {
+        set base [expr {$depth + [u 1.0]}]
+    }
 }
-if {[dict get $depth phase2] + [u 1.0] > [dict get $depth input]} {
-    puts "int_core: the lower logic row's phase channel reaches the upper input channel"
-    quit -noprompt
-}
-set vdd_y [expr {[dict get $depth phase] + $logic_step + [u 0.6]}]
+set vdd_y [expr {$depth + $logic_step + [u 0.6]}]
 set top_edge [expr {$vdd_y + [u 1.0]}]
 puts "int_core: packed the channels"
 
@@ -733,10 +841,10 @@ dict for {channel spans_here} $spans {
     }
 }
 
-# Drop the verticals on metal1, the supply ones straight into the vdd rail
+# Drop the verticals on metal1, the top channel's supply ones straight into the vdd rail
 foreach item $pins {
     lassign $item net x y channel
-    if {$net eq "vdd" && $channel eq "phase"} {
+    if {$net eq "vdd" && $channel eq $top_channel} {
         rect metal1 [expr {$x - 26}] $y [expr {$x + 26}] [expr {$vdd_y + [u 0.2]}]
         continue
     }
@@ -745,25 +853,30 @@ foreach item $pins {
     via1 $x $target
 }
 foreach column $columns {
-    lassign $column net x pair
-    lassign $pair first second
-    set high [dict get $track_y $first $net]
-    set low [dict get $track_y $second $net]
-    rect metal1 [expr {$x - 26}] $low [expr {$x + 26}] $high
-    via1 $x $high
-    via1 $x $low
+    lassign $column net x used
+    set heights [lmap channel $used {dict get $track_y $channel $net}]
+    rect metal1 [expr {$x - 26}] [tcl::mathfunc::min {*}$heights] [expr {$x + 26}] [tcl::mathfunc::max {*}$heights]
+    foreach y $heights {
+        via1 $x $y
+    }
 }
 
-# Draw the rails and join them to the channels at the right end
+# Draw the rails and join them to every channel's supply tracks at the right end
 rect metal1 0 0 $right_edge [u 1.0]
 rect metal1 0 $vdd_y $right_edge $top_edge
-set vss_y [dict get $track_y phase vss]
-rect metal1 [expr {$vss_x - 60}] [u 0.5] [expr {$vss_x + 60}] $vss_y
-via1 $vss_x $vss_y
-via1 $vss_x [dict get $track_y phase2 vss]
-set vdd_low [dict get $track_y phase2 vdd]
-rect metal1 [expr {$vdd_x - 60}] $vdd_low [expr {$vdd_x + 60}] [expr {$vdd_y + [u 0.5]}]
-via1 $vdd_x $vdd_low
+foreach {net x from to} [list vss $vss_x [u 0.5] {} vdd $vdd_x {} [expr {$vdd_y + [u 0.5]}]] {
+    set heights {}
+    foreach channel $channels {
+        if {[dict exists $track_y $channel $net]} { lappend heights [dict get $track_y $channel $net] }
+    }
+    if {![llength $heights]} continue
+    if {$from eq ""} { set from [tcl::mathfunc::min {*}$heights] }
+    if {$to eq ""} { set to [tcl::mathfunc::max {*}$heights] }
+    rect metal1 [expr {$x - 60}] $from [expr {$x + 60}] $to
+    foreach y $heights {
+        via1 $x $y
+    }
+}
 
 # Take the photodiode pin down the left side to the bottom edge
 set in_y [dict get $analog_y in]
