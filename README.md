@@ -36,7 +36,7 @@ The integrator is drawn (layout/, built by `make layout`), and every row that ho
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 | 0 unknown outputs | | |
 | sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | |
 
-The analog figures come from `signoff sim` runs of each bench at tt, slow and fast on this release, with the integrator extracted from its layout. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, and the reset phase margin of its own row on the extracted netlist (the pm_integrator_reset figures above, from the `signoff sim` runs of that configuration). The sequencer's figures come from `signoff sim` runs of its three command benches before the integrator was drawn, and the logic has not changed since. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The overload frames of the tt frame run read 1.214, 0.852 and 0.287 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0076 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md, schematic). doc/datasheet.md is the user guide, with the electrical table and the plots.
+The analog figures come from `signoff sim` runs of each bench at tt, slow and fast on this release, with the integrator extracted from its layout. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, and the reset phase margin of its own row on the extracted netlist (the pm_integrator_reset figures above, from the `signoff sim` runs of that configuration). Its antenna and density rules are not run. The sequencer's figures come from `signoff sim` runs of its three command benches before the integrator was drawn, and the logic has not changed since. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The overload frames of the tt frame run read 1.214, 0.852 and 0.287 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0076 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md, schematic). doc/datasheet.md is the user guide, with the electrical table and the plots.
 
 ## Pins
 

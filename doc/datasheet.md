@@ -148,6 +148,6 @@ The trimmed population of 1000 model parts at each corner falls within 1.5% of 1
 
 ## Layout
 
-The integrator is 445.2 um by 133.9 um (59,623 um2, the signoff figure integrator.area_um2). ota_int is on the left: its MOS filter capacitors and the four plates of the Miller capacitor in the left column, the transistors on the right in an interdigitated pair with end dummies, and its pins on its right edge. The core on the right holds the trim array in the middle of its lower half, with the fixed plates either side of it and a ring of dummy unit cells, the switches with their dummies above the array, and the phase and trim drivers on the right. The summing node leaves the core on its left edge as SUM, and the amplifier's inverting input ends beside it as SUMA, so the top level joins the two. The layout passes the kit's KLayout DRC deck and Magic's full rules with no error, and netgen matches it to the schematic.
+The integrator is 341.2 um by 133.9 um (45,692 um2, the figure integrator.area_um2 of `signoff run signoff/integrator.toml` on the drawn layout). ota_int is on the left: its MOS filter capacitors and the four plates of the Miller capacitor in the left column, the transistors on the right in an interdigitated pair with end dummies, and its pins on its right edge. The core on the right holds the trim array in the middle of its lower half, with the fixed plates either side of it and a ring of dummy unit cells, the switches with their dummies above the array, and two rows of drivers stacked above the switches, the phase drivers below and the trim and pedestal drivers on top. Each row has its own wiring channel on either side, and a net that must pass between channels rises at the core's left end. The summing node leaves the core on its left edge as SUM, and the amplifier's inverting input ends beside it as SUMA, so the top level joins the two. The layout passes the kit's KLayout DRC deck and Magic's full rules with no error, and netgen matches it to the schematic. The kit's antenna and density rules are not run on it.
 
 ![integrator layout](plots/layout.png)
