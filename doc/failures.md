@@ -107,8 +107,8 @@ The integrator is drawn by three Magic scripts: layout/ota_int.tcl for the ampli
 | DRC m5.4 | metal5 pieces under 4 um2 | a bit line cut below row 5 left a short piece | lines start in the row gap under the core |
 | DRC poly.2, li.3 | adjacent gate pads of a multi-finger switch too close | at L = 0.15 um the generator's pads of neighbouring gates nearly touch when every contact is on one side | a strap of poly, li and metal1 across the contact row |
 | script | the core script stopped with a Tcl error after the drivers were stacked above the switches | the driver rows' outlines were kept in the variable that held the array's row count | the outlines have a name of their own |
-| LVS, DRC m1.1, m1.2 | trim and int_* ports shorted to vss, metal2 tracks over the second driver row | moving a driver row read its pins into the row's own y, so the row was recorded 4.7 um above where it was drawn | the pin loop uses its own names |
-| LVS, DRC m1.2 | 23 nets unmatched and 70 metal1 spacing errors in the channels between the switches and the drivers | a channel shared by two rows took pins rising from the row below and falling from the row above, and two of them met wherever their x nearly coincided | each row has its own channel on either side, and a net in two channels rises at the core's left end |
+| LVS, DRC m1.1, m1.2 | the trim, int_rst and int_ped ports shorted together on the substrate net, metal2 tracks over the second driver row | moving a driver row read its pins into the row's own y, so each row was recorded above where it was drawn, the second by 5.1 um | the pin loop uses its own names |
+| LVS, DRC m1.2 | 28 schematic nets unmatched and 70 metal1 spacing errors in the channels between the switches and the drivers | a channel shared by two rows took pins rising from the row below and falling from the row above, and two of them met wherever their x nearly coincided | each row has its own channel on either side, and a net in two channels rises at the core's left end |
 
 ## Wiring of the drawn array
 
