@@ -77,7 +77,7 @@ Supply current at tt, in uA. The built total comes from the supply bench at tt w
 | ota_cds first stage and replica | 66 | 75.5 | 75.5 |
 | ota_cds output stage | 51 | 51 | 51 |
 | bias, drivers and logic | 10 | 10 | 10 |
-| total, limit 360 | 340 | SUPPLY_BUILT | 340 |
+| total, limit 360 | 340 | 349.7 | 340 |
 
 Margins from triode in mV at slow (ss, 1.71 V, -40 C), landed and built from the op_margin runs at slow (schematic), planned by hand. doc/operating_points.md gives every device at every corner.
 
