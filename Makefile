@@ -7,6 +7,7 @@
 # make layout  draws the integrator with Magic (build/layout/integrator.gds)
 # make plots   runs a typical frame and the noise bench and draws the datasheet's plots into doc/plots
 # make records runs the model at tt, slow and fast and writes doc/records.md with its plots
+# make crossings   runs the crossing corners outside sign-off, make crossings-trimmed one of them at the trimmed code
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
 
@@ -78,6 +79,17 @@ CROSSING_CORNERS := ff_1v71_85c,slow,ss_1v71_m40c_rc_low,fast_rc_high
 crossings: setup
 	signoff sim crossings/crossings.toml frame pm_integrator pm_cds --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j 2 -D cells=$(CROSSINGS_CELLS) --out $(CROSSINGS_OUT)
+
+# Run the frame bench at the production trim code of one crossing
+# CROSSING_TRIMMED picks the corner, CROSSINGS_TRIMMED_OUT moves the run.
+CROSSING_TRIMMED ?= ff_1v71_85c
+CROSSINGS_TRIMMED_OUT ?= build/crossings_trimmed
+
+.PHONY: crossings-trimmed
+
+crossings-trimmed: setup
+	signoff sim crossings/crossings.toml frame_trimmed --corner $(CROSSING_TRIMMED) \
+	    --samples 0 -j 1 -D cells=$(CROSSINGS_CELLS) --out $(CROSSINGS_TRIMMED_OUT)
 
 # Build the co-simulation library
 # vlnggen names its output after a .v source and, given only .sv sources,

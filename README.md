@@ -81,7 +81,7 @@ make check
 
 Both install the Python packages of `requirements.txt`, build the sequencer's co-simulation library and gate-level netlist, and draw the integrator with Magic, all under `build/`. `make check` is the test command that CI runs.
 
-Three more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md.
+Four more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md, and `make crossings-trimmed` runs the frame bench at one crossing at the code that the production trim chooses there.
 
 ## Benches
 
