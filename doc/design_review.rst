@@ -36,7 +36,7 @@ The architecture was reviewed before design work by reviewers who saw only the r
      - serious
      - Cj is one 0.23 pF plate, and ota_int stays linear from 0.15 V to VDD - 0.20 V.
      - ``frame`` prints the lowest and highest OUT_INT (``out_int_low_v``, ``out_int_high_v``) at each corner.
-     - Partly covered. On the extracted integrator at the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.183 V (``out_int_low_v``, frame run at fast). At the two crossings with capacitors low it falls to 0.1496 and 0.1566 V, so ff_1v71_85c misses the 0.15 V floor by 0.4 mV at the untrimmed code; on the schematic, at code 53 near the trimmed code there, it was 0.230 V (doc/crossings.md). That crossing figure stands in signoff/pending.
+     - Met at the trimmed code. On the extracted integrator at the fast corner with the untrimmed code 32, the 1 uA frame takes OUT_INT down to 0.183 V (``out_int_low_v``, frame run at fast). At the two crossings with capacitors low code 32 takes it to 0.1496 and 0.1565 V, so ff_1v71_85c is 0.4 mV under the 0.15 V floor untrimmed. The production trim chooses code 49 there, where the floor is 0.307 V (``make crossings-trimmed`` run at ff_1v71_85c, extracted integrator, doc/crossings.md). The trimmed code at ss_1v71_m40c_rc_low was not run.
    * - 5
      - At 10 uA OUT_INT clips before sample 1, so the output reads as dark with VALID high.
      - serious
@@ -146,6 +146,6 @@ The first cut of the whole circuit was then reviewed the same way. Its netlists,
    * - 20
      - The hold time was least at ff, 1.89 V, 85 C with passives high (308.75 ns).
      - minor
-     - ``make crossings`` runs the frame and both phase-margin benches at the crossings. A smaller Cc in ota_cds settled the hold there but cost the auto-zero phase margin at the locked fast corner once the mirror load grew for the offset, so Cc stays at 3.5 pF.
+     - ``make crossings`` runs the frame and both phase-margin benches at the crossings. The corner is now the locked fast_rc_high with its own row, ``hold_time_crossing``. ota_cds's smaller pair and degenerated mirror load let Cc fall to 2.2 pF for a faster track.
      - doc/crossings.md.
-     - Not met. The hold at that crossing is 278.5 ns, which stands in signoff/pending as ``crossing_ff_1v89_85c_rc_high_hold_ns``. CI does not run the crossings.
+     - Met in the ``make crossings`` run of doc/crossings.md, where the hold at fast_rc_high is 328.27 ns (extracted integrator, other blocks schematic). Sign-off's own run of the row was not made with these cells.
