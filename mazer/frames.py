@@ -4,6 +4,9 @@ import numpy as np
 
 HOLD_BAND_V = 0.25e-3
 LEAD_S = 1e-9
+
+# An ADC that samples one clock period after VALID rises reads at cycle 3.5
+SETTLE_LIMIT_CYCLE = 3.5
 FOLDS = {
     "int": ["v(xdut.xint.xamp_fold1)", "v(xdut.xint.xamp_fold2)"],
     "cds": ["v(xdut.xcds.xamp.fold1)", "v(xdut.xcds.xamp.fold2)"],
@@ -27,13 +30,21 @@ def crossings(time, signal, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def entry_time(time, deviation, index, band):
+    """When the deviation, outside the band at `index` and inside at the next sample, crosses into it."""
+    before, after = deviation[index], deviation[index + 1]
+    edge = band if before > 0 else -band
+    return time[index] + (before - edge) / (before - after) * (time[index + 1] - time[index])
+
+
 def held_frames(time, out, valid, clock, vdd, band=HOLD_BAND_V):
     """Return one dict per VALID pulse: held value, hold time and the frame's edges.
 
     The held value is OUT 1 ns before the clock edge that ends VALID's frame
     (cycle 8), and the hold time is how long before that edge OUT has stayed
     within `band` of it, counted back to the clock edge that started the hold
-    (cycle 2).
+    (cycle 2). The settling cycle is when OUT entered that band for good, in
+    the frame table's count, interpolated between samples.
     """
     half = vdd / 2
     rises = crossings(time, valid, half, True)
@@ -57,7 +68,10 @@ def held_frames(time, out, valid, clock, vdd, band=HOLD_BAND_V):
         window = (time >= cycle2) & (time <= reference)
         outside = np.flatnonzero(window & (np.abs(out - value) > band))
         last = time[outside[-1]] if len(outside) else cycle2
-        frames.append({"held_v": value, "hold_s": cycle8 - last, "cycle2_s": cycle2, "cycle8_s": cycle8})
+        enter = entry_time(time, out - value, outside[-1], band) if len(outside) else cycle2
+        settle = 2 + 6 * (enter - cycle2) / (cycle8 - cycle2)
+        frames.append({"held_v": value, "hold_s": cycle8 - last, "settle_cycle": settle,
+                       "cycle2_s": cycle2, "cycle8_s": cycle8})
     if not frames:
         raise FrameError("no whole VALID pulse")
     return frames
@@ -87,9 +101,9 @@ def frame_figures(data, schedule, vdd):
     """Figures of the frame bench from its waveforms and its photocurrent schedule.
 
     The first frame after reset is skipped. Frames at 0, 500 nA and 1 uA give the
-    steps, the hold time, the integrator's swing and the highest voltage of each
-    amplifier's folding nodes; frames above 1 uA are overload, reported against
-    the dark frame together with the frame after them.
+    steps, the hold time, the latest settling cycle, the integrator's swing and the
+    highest voltage of each amplifier's folding nodes; frames above 1 uA are overload,
+    reported against the dark frame together with the frame after them.
     """
     frames = held_frames(column(data, "time"), column(data, "v(out)"), column(data, "v(valid)"),
                          column(data, "v(clk)"), vdd)
@@ -114,6 +128,8 @@ def frame_figures(data, schedule, vdd):
         normal = [first[current] for current in (0.0, 500e-9, 1e-6) if current in first]
         result["step_1u_v"] = frames[first[1e-6]]["held_v"] - zero
         result["hold_ns"] = min(frames[index]["hold_s"] for index in normal) * 1e9
+
+        result["settle_cycle"] = max(frames[index]["settle_cycle"] for index in normal)
         time = data["time"]
         out_int = column(data, "v(xdut.out_int)")
         vref = column(data, "v(vref)")
@@ -164,8 +180,16 @@ def main(argv=None):
         raise SystemExit("SIGNOFF_VDD is not set")
     print(f"reading {folder / 'frame.txt'}", flush=True)
     data = table(folder / "frame.txt", COLUMNS)
-    for name, value in frame_figures(data, args.schedule, vdd).items():
+    figures = frame_figures(data, args.schedule, vdd)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # fail late, so that every figure is in the log
+    if "settle_cycle" not in figures:
+        raise SystemExit("no settle_cycle: the schedule has no 0, 500 nA and 1 uA frames before overload")
+    if figures["settle_cycle"] > SETTLE_LIMIT_CYCLE:
+        raise SystemExit(f"settle_cycle {figures['settle_cycle']:.3f} is above {SETTLE_LIMIT_CYCLE}: OUT is not "
+                         "within 0.25 mV of its held value one clock period after VALID rises")
 
 
 if __name__ == "__main__":
