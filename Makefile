@@ -9,6 +9,7 @@
 # make records runs the model at tt, slow and fast and writes doc/records.md with its plots
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
+# make offset-slow     runs the offset bench with 200 mismatch samples at the slow corner
 
 PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -138,6 +139,18 @@ sequencer-flow:
 
 clean:
 	rm -rf $(SEQUENCER_BUILD)
+
+# Run the offset bench with 200 mismatch samples at the slow corner, outside sign-off
+# OFFSET_SAMPLES sets the sample count, OFFSET_JOBS the parallel runs, OFFSET_OUT moves them.
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS ?= 2
+OFFSET_OUT ?= build/offset_slow
+
+.PHONY: offset-slow
+
+offset-slow: setup
+	signoff sim signoff/mazer_lux.toml offset --corner slow --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	    --out $(OFFSET_OUT)
 
 # Draw the datasheet's plots from a typical frame run, a noise run and the layout
 # PLOTS_OUT moves the runs.
