@@ -81,16 +81,16 @@ make check
 
 Both install the Python packages of `requirements.txt`, build the sequencer's co-simulation library and gate-level netlist, and draw the integrator with Magic, all under `build/`. `make check` is the test command that CI runs.
 
-Three more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md.
+Four more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md. `make offset-slow` runs the offset bench with 200 mismatch samples at the slow corner (OFFSET_SAMPLES sets another count, OFFSET_JOBS the parallel runs and OFFSET_OUT the run folder).
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| frame | whole circuit with the co-simulated sequencer, code 32, frames at 0, 500 nA and 1 uA, then 2, 5 and 10 uA of overload and 1 uA after them | step_1u_v, step_500n_v, hold_ns, out_int_low_v, out_int_high_v, fold_int_high_v, fold_cds_high_v, vref_hold_mv, overload_*_v, recovery_1u_v, in_peak_v |
+| frame | whole circuit with the co-simulated sequencer, code 32, frames at 0, 500 nA and 1 uA, then 2, 5 and 10 uA of overload and 1 uA after them | step_1u_v, step_500n_v, hold_ns, settle_cycle, out_int_low_v, out_int_high_v, fold_int_high_v, fold_cds_high_v, vref_hold_mv, overload_*_v, recovery_1u_v, in_peak_v |
 | transimpedance | production trim at the corner's process, 27 C and 1.8 V, then 0 and 1 uA frames at the chosen code at the corner's supply and temperature | rt_mohm, code |
 | linearity | the same trim, then frames from 50 nA to 1 uA at the chosen code | nl_pct_fs, code |
-| offset | two dark frames at codes 0, 32 and 63 in each of 20 mismatch samples | offset_mv, settling_mv |
+| offset | two dark frames at codes 0, 32 and 63, each code in a fresh ngspice process, in each of 20 mismatch samples | offset_mv, settling_mv |
 | noise | .noise at the four sampling events, switches in the frame table's states | in_rms_na, its four terms and the gains g |
 | pm_integrator, pm_cds | ac loop gain broken at the amplifier's inverting input, code 63 | reset_deg, signal_deg |
 | supply | whole frames with the sequencer as synthesised kit cells | idd_ua |
@@ -99,6 +99,10 @@ Three more targets run outside sign-off. `make plots` runs a typical frame and t
 | sequencer_bench | rtl/sequencer.sv in Icarus against a reference model of the frame timing table, with RST_N asserted and released mid-frame | failures |
 | sequencer_reset | rtl/sequencer.sv in Icarus with RST_N held low | unknown_outputs |
 | sequencer_flow | the kit's stock OpenROAD flow on sky130hd at 16 MHz, routed, slow and fast corners with a 5% derate | violations, setup and hold slacks |
+
+The frame bench's settle_cycle is the cycle, in the frame timing table's count, at which OUT enters the 0.25 mV band of its held value for good after sample 2, the latest of the 0, 500 nA and 1 uA frames. A reading taken one clock period after VALID rises (cycle 3.5) is correct only when settle_cycle is at most 3.5, so the frame bench fails above 3.5 after printing its figures. No [[spec]] row judges the figure itself. It is 3.02 at tt, 3.07 at slow, 2.76 at fast and 3.65 at fast_rc_high (frame bench with no mismatch, extracted integrator), and the frame bench therefore fails at fast_rc_high.
+
+The offset bench reads the second window after reset. Each of its runs writes CLK, RST_N, the switch phases and VALID, and the bench fails with no figure when any of them is not at its reset level as RST_N rises, or makes its first edge after release the wrong way or more than 0.05 cycle away from the frame timing table. No run is retried, and no run follows another in the same ngspice session, because the co-simulated sequencer can drop a first edge there.
 
 Benches feed VREF through 100 ohm, IBIAS as a current with 10 Mohm beside it, and CLK through 100 ohm with 2 ns edges, and load OUT with 2 pF. The photodiode is a current, 2 pF, 1 Gohm and a 5 um square sky130_fd_pr__diode_pd2nw_05v5 junction between VPD and IN. The production trim reads OUT at zero and full-scale current at codes 48 and 63, fits 1/Rt as a straight line in the code, and picks the nearest code to 1.00 MOhm (`mazer/trim.py`).
 

@@ -78,6 +78,8 @@ The planted circuit fault was first cds_az at the kit's minimum width, which put
 
 With the repaired ota_cds at Cc = 3.5 pF, `make crossings` gave a hold time of 265 ns at ff, 1.89 V, 85 C with resistors and capacitors high, against the 300 ns row (schematic). The 1 uA frame showed OUT 4.4 mV short of its held value at sample 2, decaying with a time constant of about 38 ns, so it entered the 0.25 mV band only 110 ns into the hold. The lag is ota_cds's track-to-hold settling at the crossing, where its weak-inversion gm is lowest and its capacitors highest. Cc at 3.0 pF gave 299.25 ns there, and at 2.8 pF 312.25 ns, with the auto-zero phase margin at 60.07 deg at fast (frame and pm_cds runs, schematic). Cc went to 2.8 pF, at a cost in noise from 0.5276 to 0.5522 nA at 85 C, until the offset row failed (next section). The larger mirror load that mends the offset lowers its pole, and with Cc at 2.8 pF the auto-zero margin at fast fell to 50.74 deg, under the 55 deg row, and at 3.2 pF to 56.88 deg. Cc is back at 3.5 pF, where the margin at fast is 60.41 deg and the hold at the crossing is 278.5 ns. The crossing's hold time stands in signoff/pending as `crossing_ff_1v89_85c_rc_high_hold_ns`, because a faster ota_cds costs either the phase margin at the locked fast corner or supply current beyond the row.
 
+On the drawn integrator at fast_rc_high, OUT enters the 0.25 mV band at cycle 3.648 of the 1 uA frame (settle_cycle, 272 ns hold, frame bench with no mismatch, extracted integrator). An ADC that samples one clock period after VALID rises reads at cycle 3.5 and would take an unsettled value, so the frame bench fails at that corner and the rows it feeds there get no value until ota_cds settles faster.
+
 ## Offset row missed after the ota_cds repair
 
 With every repair in place and ota_cds's Cc at 2.8 pF, the offset runs with 20 mismatch samples gave -1.70 to 3.96 mV at tt, -1.76 to 3.99 mV at slow and -1.69 to 3.78 mV at fast, five or six of the 60 values outside the 3 mV row (`signoff sim` offset runs, schematic). The same cells with the first ota_cds gave -0.96 to 2.55 mV at tt, and ota_int's degeneration resistors drawn 16 times larger moved the worst value only from 3.96 to 3.64 mV, so the repaired ota_cds was the cause. Its mirror load now carries 20 uA instead of 7.5 uA against a smaller tail, because each sink must carry 1.2 times the tail, so the load's threshold mismatch reaches the input with more than twice the weight. The load was drawn at W = 88 um, L = 2.4 um, four times the area at the same density, which keeps XM6's margin. The offset is then -1.06 to 2.86 mV at tt, -1.08 to 2.84 mV at slow and -1.08 to 2.74 mV at fast, met but with little margin. These runs had Cc at 2.8 pF. At 2.25 times the area the offset still reached 3.23 mV.
@@ -85,7 +87,7 @@ With every repair in place and ota_cds's Cc at 2.8 pF, the offset runs with 20 m
 
 ## Co-simulated sequencer missing its reset between codes
 
-The offset deck reads three codes in one ngspice session, with `reset` between them, and checks that all five phases that reset closes are closed while RST_N is low. In one offset run with 20 mismatch samples at tt (sample 11), the run at code 63 found int_rst and cds_clamp open, and the deck stopped, so the row got no value for that sample. The same deck run again by hand in the same folder restarted at every code, and several hundred earlier runs had restarted, so the miss does not repeat from run to run. Its cause inside the co-simulation is not found. The deck now runs a code again when the sequencer misses its reset, at most three times, and still stops when all three miss. A copy of the deck that always reports a miss at code 32 stopped after three tries, as it must.
+The offset deck reads three codes in one ngspice session, with `reset` between them, and checks that all five phases that reset closes are closed while RST_N is low. In one offset run with 20 mismatch samples at tt (sample 11), the run at code 63 found int_rst and cds_clamp open, and the deck stopped, so the row got no value for that sample. The same deck run again by hand in the same folder restarted at every code, and several hundred earlier runs had restarted, so the miss does not repeat from run to run. Its cause inside the co-simulation is not found. The deck was then made to run a code again when the sequencer missed its reset, at most three times, and to stop when all three missed. A copy of the deck that always reported a miss at code 32 stopped after three tries, as it must. The next entry replaces that retry.
 
 ## Drawing the integrator
 
@@ -126,3 +128,11 @@ The planted circuit fault that had to move a figure of the model was first to be
 ## Offset at slow on the drawn integrator
 
 The first offset run on the drawn integrator at slow, with 20 mismatch samples, gave -1.88 to 3.29 mV against the 3 mV row. The worst sample read code 0, where settling_mv reached 2.77 mV. The smaller fixed plates and about 10.8 fF of drawn coupling on the pedestal plate had raised Cj / Cf at code 0, and OUT_INT reset to 1.64 V, 70 mV below the 1.71 V supply, where ota_int's output stage no longer settled within the reset. The pedestal plate went from 10.58 to 10.1 um square (0.23 to 0.21 pF, cells/integrator.spice and layout/int_core.tcl), so that with the drawn coupling the pedestal is again about 0.40 V at code 32. In the offset run at slow on the new layout, the same sample resets to 1.584 V at code 0 with 0.11 mV of settling error, and the row reads -1.91 to 2.42 mV (offset bench at slow, 20 samples, extracted integrator).
+
+## Co-simulated sequencer dropping a phase's first edge
+
+The retry of the offset deck hid two faults of the co-simulation rather than a rare miss. d_cosim decides whether to drive a changed output by comparing it with event memory that it never initialises, so an output's first transition can be dropped silently when the stale bytes already read as the new state. The shim that vlnggen builds also keeps its outputs across `reset`, so a run stopped with RST_N low makes the next run of the session close no reset phase. A retry can only pass over such a run, and an edge dropped after reset was never looked for.
+
+The offset bench is now a command bench (mazer/offset_bench.py) that runs each trim code in a fresh ngspice process, with no `reset` and no retry. Each run writes CLK, RST_N, the eleven switch phases and VALID, and mazer/phase_edges.py checks that each one is at its reset level when RST_N rises and makes its first edge in the direction and at the cycle of the frame timing table, within 0.05 cycle. A run with a missed, late, early or inverted edge fails and prints no figure. The bench still reads the second window after reset. At tt with no mismatch, the first window read up to 2.0 mV away from it and the third within 0.04 mV (offset bench at tt, extracted integrator).
+
+Each run now stops at the held reading of that window (cycle 72) instead of cycle 84, and steps at most 2 ns instead of 0.5 ns. That takes a run at tt from 20.9 to 9.3 s of CPU time and moved offset_mv by at most 0.004 mV and settling_mv by at most 0.002 mV, at tt with no mismatch and in mismatch sample 1 at tt and slow (offset bench against the landed deck's step, extracted integrator).
