@@ -106,7 +106,7 @@ def masked_sequencer(phase, gate, until_cycle):
     drive = drive.replace(f"seq_{phase}_d", f"seq_{phase}_m", 1)
     level = ("0", "{vdd}") if gate == "and" else ("{vdd}", "0")
     mask = f"""
-* mask on {phase} until cycle {until_cycle}
+* Deliberate test bug: {phase} masked until cycle {until_cycle}
 Vmask mask 0 pwl(0 {level[0]} {{tcycle8 + {until_cycle - 8}*tclk}} {level[0]} {{tcycle8 + {until_cycle - 8}*tclk + 1n}} {level[1]})
 amask_sample [mask] [mask_d] seq_sample
 amask_gate [seq_{phase}_d mask_d] seq_{phase}_m mask_gate
@@ -121,7 +121,7 @@ def inverted_sequencer(phase):
     core, drive = text.split("aseq_drive", 1)
     drive = drive.replace(f"seq_{phase}_d", f"seq_{phase}_n", 1)
     inverter = f"""
-* {phase} inverted
+* Deliberate test bug: {phase} inverted before its driver
 ainvert seq_{phase}_d seq_{phase}_n invert
 .model invert d_inverter rise_delay=1p fall_delay=1p
 """
