@@ -23,7 +23,7 @@ The integrator is drawn (layout/, built by `make layout`), and every row that ho
 | hold_time | frame.hold_ns | at least 300 ns | 311.2 ns | 308.3 ns | 327.4 ns |
 | transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 0.9975 (code 33) | 1.0036 (code 20) | 1.0002 (code 49) |
 | linearity | linearity.nl_pct_fs | at most 0.3% | 0.0015% | 0.0031% | 0.0020% |
-| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.940 to 2.136 mV | -1.908 to 2.424 mV | -2.069 to 1.910 mV |
+| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.946 to 2.133 mV | -1.909 to 2.421 mV | -2.072 to 1.907 mV |
 | noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4935 at 27 C, 0.5239 at 85 C (missed) | | |
 | pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 83.6 | 71.0 | 81.0 |
 | pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 102.0 | 110.1 | 96.3 |

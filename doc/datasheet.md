@@ -93,7 +93,7 @@ Each figure is the worst over the runs named in its last column, at the locked c
 | step at 500 nA, code 32 | untrimmed | 0.4388 | 0.5038 | 0.5816 | V | extracted, `frame` |
 | dark baseline on OUT | code 32 | | 0.400 | | V | extracted, `frame` at tt |
 | nonlinearity | 50 nA to 1 uA, endpoint line, trimmed code | | 0.0015 | 0.0031 | % of full scale | extracted, `linearity` |
-| output offset at zero input | 20 mismatch samples, codes 0, 32 and 63 | -2.069 | | 2.424 | mV | extracted, `offset` at tt, slow, fast |
+| output offset at zero input | 20 mismatch samples, codes 0, 32 and 63 | -2.072 | | 2.421 | mV | extracted, `offset` at tt, slow, fast |
 | input noise per sample | zero input, with the 1 GOhm shunt, tt | | 0.494 (27 C) | 0.524 (85 C) | nA rms | extracted, `noise` estimate at tt; misses the 0.4 nA limit |
 | OUT settled before the next reset | within 0.25 mV | 308.3 (slow) | 311.2 (tt) | 327.4 (fast) | ns | extracted, `frame` |
 | supply current | tt, 1.8 V, 500 kS/s, sequencer as kit cells | | 340.4 | | uA | extracted, `supply` at tt |
