@@ -10,6 +10,7 @@
 # make crossings   runs the crossing corners outside sign-off, make crossings-trimmed one of them at the trimmed code
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
+# make offset-slow     runs the offset bench with 200 mismatch samples at the slow corner
 
 PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -150,6 +151,18 @@ sequencer-flow:
 
 clean:
 	rm -rf $(SEQUENCER_BUILD)
+
+# Run the offset bench with 200 mismatch samples at the slow corner, outside sign-off
+# OFFSET_SAMPLES sets the sample count, OFFSET_JOBS the parallel runs, OFFSET_OUT moves them.
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS ?= 2
+OFFSET_OUT ?= build/offset_slow
+
+.PHONY: offset-slow
+
+offset-slow: setup
+	signoff sim signoff/mazer_lux.toml offset --corner slow --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	    --out $(OFFSET_OUT)
 
 # Draw the datasheet's plots from a typical frame run, a noise run and the layout
 # PLOTS_OUT moves the runs.
