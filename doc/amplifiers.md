@@ -41,6 +41,8 @@ With the offset stored, ota_cds's own mismatch must leave at most 0.3 mV sigma a
 
 The changes to ota_int below are a plan and are not built. Its review (Design review, Review of the quieter amplifiers, items 37 to 45) found that the slew phase must stay on to cycle 13 and carry about 90 uA at slow, that its bias line needs a stated filter, and that the plan leaves ota_int's mirror loads, 30 to 36% of its noise, as they are. With ota_cds as built, the estimate scaled by this plan still reaches about 0.41 nA at 85 C, over the 0.4 nA row (Budgets).
 
+Two development copies of ota_int test the plan's noise levers before any layout. Both keep the 90 uA output stage, so they say nothing of slewing or supply, and both run the noise bench at tt with every block as a schematic, where the cells as committed give 0.4275 nA at 27 C and 0.4592 nA at 85 C. The first copy raises the tail to 52 uA, the sinks to 70 uA through their reference and Cc to 3.1 pF, with the loads widened to their landed density. It gives 0.417 and 0.4473 nA. The second adds a 1.9 kohm degeneration resistor under each mirror load and gives 0.4057 and 0.4400 nA. ota_int's share of the variance thus falls by about 11% and 17%, where the plan assumed 45%, so the plan cannot close the row as written. The copies' headroom at slow was not checked, and the degenerated load would cost the NMOS cascode's margin there.
+
 ota_int also keeps its topology. It changes in three ways.
 
 | part | landed | new | reason |
