@@ -5,7 +5,7 @@ header and cells inlined) with the mismatch switched off everywhere except insid
 once per seed, each seed in a fresh ngspice process, and prints the mean and sigma of offset_mv.
 
     signoff sim signoff/mazer_lux.toml offset --corner slow --samples 2 --out /tmp/offset_slow
-    python3 benches/dev/cds_mismatch.py /tmp/offset_slow/spec/offset/slow_sample_1/offset_code32/offset_code32.sp \
+    PYTHONPATH=. python3 benches/dev/cds_mismatch.py /tmp/offset_slow/spec/offset/slow_sample_1/offset_code32/offset_code32.sp \
         --vdd 1.71 --seeds 20 --out /tmp/cds_mismatch
 """
 
