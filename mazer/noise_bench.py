@@ -11,6 +11,7 @@ from mazer.framedeck import inline
 from mazer.noise import (GROUPS, charge_spectrum, checked_devices, flatten, last_decade, noise_groups,
                          paired_variance, read_raw, real_gain, sense_switch, source_device, top_net,
                          weighted_variance)
+from mazer.phase_edges import TABLE
 
 HALF_CYCLE_S = 31.25e-9
 FRAME = 64
@@ -32,21 +33,9 @@ CELLS = ["bias", "ota_int", "integrator", "ota_cds", "cds"]
 AMPLIFIERS = ("ota_int", "ota_cds")
 CELL_GROUPS = {"bias": "bias", "integrator": "switches", "cds": "switches"}
 
-# frame timing, closed from and to in half cycles
-PHASES = {
-    "int_in": (28, 64),
-    "int_park": (1, 27),
-    "cds_trk": (18, 4),
-    "cds_clamp": (5, 17),
-    "cds_az": (16, 32),
-    "cds_shg": (18, 33),
-    "cds_shr": (34, 17),
-    "int_rst": (16, 22),
-    "int_fb": (23, 17),
-    "int_gnd": (18, 21),
-    "int_ped": (18, 24),
-}
-VALID = (5, 15)
+# frame timing table in half cycles, closed from and to
+PHASES = {name: (round(2 * start), round(2 * end)) for name, (start, end) in TABLE.items() if name != "valid"}
+VALID = tuple(round(2 * edge) for edge in TABLE["valid"])
 
 # sampling events in half cycles, counted on into the next frame
 EVENTS = {

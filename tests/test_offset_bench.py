@@ -185,30 +185,16 @@ def test_deck_with_a_swapped_edge_fails(monkeypatch, tmp_path, capsys, phase):
     assert "offset_mv" not in out
 
 
-def test_missing_phase_file_fails(monkeypatch, tmp_path, capsys):
-    def elsewhere(text):
-        return text.replace("wrdata phases.txt", "wrdata other.txt")
-    code, out, err = run_bench(monkeypatch, tmp_path, capsys, edit=elsewhere)
+@pytest.mark.parametrize("old, new, message", [
+    ("wrdata phases.txt", "wrdata other.txt", "phases.txt"),
+    ("wrdata phases.txt v(clk) v(rst_n)", "wrdata phases.txt v(rst_n) v(clk)", "columns"),
+    (".param code=32", ".param code=33", "trim pins"),
+])
+def test_broken_deck_fails(monkeypatch, tmp_path, capsys, old, new, message):
+    print(f"{old} made {new}: the bench must stop on {message}")
+    code, out, err = run_bench(monkeypatch, tmp_path, capsys, edit=lambda text: text.replace(old, new))
     assert code != 0
-    assert "phases.txt" in err
-    assert "offset_mv" not in out
-
-
-def test_garbled_phase_file_fails(monkeypatch, tmp_path, capsys):
-    def swapped(text):
-        return text.replace("wrdata phases.txt v(clk) v(rst_n)", "wrdata phases.txt v(rst_n) v(clk)")
-    code, out, err = run_bench(monkeypatch, tmp_path, capsys, edit=swapped)
-    assert code != 0
-    assert "columns" in err
-    assert "offset_mv" not in out
-
-
-def test_wrong_trim_word_fails(monkeypatch, tmp_path, capsys):
-    def stuck(text):
-        return text.replace(".param code=32", ".param code=33")
-    code, out, err = run_bench(monkeypatch, tmp_path, capsys, edit=stuck)
-    assert code != 0
-    assert "trim pins" in err
+    assert message in err
     assert "offset_mv" not in out
 
 
