@@ -136,6 +136,7 @@ def frame_figures(data, schedule, vdd):
         folds = {amplifier: [column(data, name) for name in names] for amplifier, names in FOLDS.items()}
         lows, highs, vref_moves = [], [], []
         fold_highs = {amplifier: [] for amplifier in FOLDS}
+        fold_lows = {amplifier: [] for amplifier in FOLDS}
         for index in normal:
             cycle2, cycle8 = frames[index]["cycle2_s"], frames[index]["cycle8_s"]
             window = (time >= cycle2 - 32 * (cycle8 - cycle2) / 6) & (time <= cycle2)
@@ -145,13 +146,16 @@ def frame_figures(data, schedule, vdd):
             vref_moves.append(np.ptp(vref[hold]) * 1e3)
             for amplifier, waves in folds.items():
                 fold_highs[amplifier].extend(wave[window].max() for wave in waves)
+                fold_lows[amplifier].extend(wave[window].min() for wave in waves)
         result["out_int_low_v"] = min(lows)
         result["out_int_high_v"] = max(highs)
         result["vref_hold_mv"] = max(vref_moves)
 
-        # highest fold node of each amplifier
+        # highest and lowest fold node of each amplifier
         for amplifier, values in fold_highs.items():
             result[f"fold_{amplifier}_high_v"] = float(max(values))
+        for amplifier, values in fold_lows.items():
+            result[f"fold_{amplifier}_low_v"] = float(min(values))
 
     # overload and recovery
     for index in overload:

@@ -127,6 +127,14 @@ def fold_figures(peaks):
     return figures["fold_int_high_v"], figures["fold_cds_high_v"]
 
 
+def fold_lows(peaks):
+    data = frame_data(FOLD_HELD)
+    for node, frame, volts in peaks:
+        add_peak(data, node, frame, volts)
+    figures = frame_figures(data, FOLD_SCHEDULE, VDD)
+    return figures["fold_int_low_v"], figures["fold_cds_low_v"]
+
+
 def test_fold_highs_known_answer():
     peaks = [("v(xdut.xint.xamp_fold1)", 2, 0.9), ("v(xdut.xint.xamp_fold2)", 3, 1.1),
              ("v(xdut.xcds.xamp.fold1)", 1, 1.3), ("v(xdut.xcds.xamp.fold2)", 2, 0.7)]
@@ -305,3 +313,19 @@ def test_post_fails_a_garbled_table(monkeypatch, tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises((ReadingError, FrameError)):
         run_post(monkeypatch, tmp_path, capsys)
+
+
+def test_fold_lows_known_answer():
+    print("dips of 0.12 and 0.25 V in the normal frames are each amplifier's lowest fold voltage")
+    dips = [("v(xdut.xint.xamp_fold1)", 2, 0.2), ("v(xdut.xint.xamp_fold2)", 3, 0.12),
+            ("v(xdut.xcds.xamp.fold1)", 1, 0.25), ("v(xdut.xcds.xamp.fold2)", 2, 0.28)]
+    assert fold_lows(dips) == pytest.approx((0.12, 0.25), abs=1e-9)
+    swapped = [("v(xdut.xint.xamp_fold1)", 3, 0.12), ("v(xdut.xint.xamp_fold2)", 2, 0.2),
+               ("v(xdut.xcds.xamp.fold1)", 2, 0.28), ("v(xdut.xcds.xamp.fold2)", 1, 0.25)]
+    assert fold_lows(swapped) == pytest.approx((0.12, 0.25), abs=1e-9)
+
+
+def test_fold_lows_ignore_the_overload_and_the_first_frame():
+    dips = [("v(xdut.xint.xamp_fold1)", 4, 0.01), ("v(xdut.xcds.xamp.fold2)", 0, 0.02),
+            ("v(xdut.xcds.xamp.fold1)", 3, 0.22)]
+    assert fold_lows(dips) == pytest.approx((0.3, 0.22), abs=1e-9)

@@ -87,7 +87,7 @@ Five more targets run outside sign-off. `make plots` runs a typical frame and th
 
 | bench | what it runs | figures |
 |---|---|---|
-| frame | whole circuit with the co-simulated sequencer, code 32, frames at 0, 500 nA and 1 uA, then 2, 5 and 10 uA of overload and 1 uA after them | step_1u_v, step_500n_v, hold_ns, settle_cycle, out_int_low_v, out_int_high_v, fold_int_high_v, fold_cds_high_v, vref_hold_mv, overload_*_v, recovery_1u_v, in_peak_v |
+| frame | whole circuit with the co-simulated sequencer, code 32, frames at 0, 500 nA and 1 uA, then 2, 5 and 10 uA of overload and 1 uA after them | step_1u_v, step_500n_v, hold_ns, settle_cycle, out_int_low_v, out_int_high_v, fold_int_high_v, fold_cds_high_v, fold_int_low_v, fold_cds_low_v, vref_hold_mv, overload_*_v, recovery_1u_v, in_peak_v |
 | transimpedance | production trim at the corner's process, 27 C and 1.8 V, then 0 and 1 uA frames at the chosen code at the corner's supply and temperature | rt_mohm, code |
 | linearity | the same trim, then frames from 50 nA to 1 uA at the chosen code | nl_pct_fs, code |
 | offset | two dark frames at codes 0, 32 and 63, each code in a fresh ngspice process, in each of 20 mismatch samples | offset_mv, settling_mv |
