@@ -78,7 +78,7 @@ The planted circuit fault was first cds_az at the kit's minimum width, which put
 
 With the repaired ota_cds at Cc = 3.5 pF, `make crossings` gave a hold time of 265 ns at ff, 1.89 V, 85 C with resistors and capacitors high, against the 300 ns row (schematic). The 1 uA frame showed OUT 4.4 mV short of its held value at sample 2, decaying with a time constant of about 38 ns, so it entered the 0.25 mV band only 110 ns into the hold. The lag is ota_cds's track-to-hold settling at the crossing, where its weak-inversion gm is lowest and its capacitors highest. Cc at 3.0 pF gave 299.25 ns there, and at 2.8 pF 312.25 ns, with the auto-zero phase margin at 60.07 deg at fast (frame and pm_cds runs, schematic). Cc went to 2.8 pF, at a cost in noise from 0.5276 to 0.5522 nA at 85 C, until the offset row failed (next section). The larger mirror load that mends the offset lowers its pole, and with Cc at 2.8 pF the auto-zero margin at fast fell to 50.74 deg, under the 55 deg row, and at 3.2 pF to 56.88 deg. Cc is back at 3.5 pF, where the margin at fast is 60.41 deg and the hold at the crossing is 278.5 ns. The crossing's hold time stands in signoff/pending as `crossing_ff_1v89_85c_rc_high_hold_ns`, because a faster ota_cds costs either the phase margin at the locked fast corner or supply current beyond the row. The crossing later became the locked corner fast_rc_high with the row `hold_time_crossing`. With ota_cds's smaller pair, degenerated mirror load and Cc = 2.2 pF, `make crossings` gave a hold of 328.27 ns there (extracted integrator, other blocks schematic, doc/crossings.md).
 
-On the drawn integrator at fast_rc_high, OUT enters the 0.25 mV band at cycle 3.648 of the 1 uA frame (settle_cycle, 272 ns hold, frame bench with no mismatch, extracted integrator). An ADC that samples one clock period after VALID rises reads at cycle 3.5 and would take an unsettled value, so the frame bench fails at that corner and the rows it feeds there get no value until ota_cds settles faster.
+On the drawn integrator at fast_rc_high, OUT enters the 0.25 mV band at cycle 3.648 of the 1 uA frame (settle_cycle, 272 ns hold, frame bench with no mismatch, extracted integrator). An ADC that samples one clock period after VALID rises reads at cycle 3.5 and would take an unsettled value, so the frame bench fails above cycle 3.5. That was with the landed ota_cds. With the built ota_cds the figure there is 2.75 (328.27 ns hold, frame bench at fast_rc_high with no mismatch, extracted integrator).
 
 ## Offset row missed after the ota_cds repair
 
