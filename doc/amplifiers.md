@@ -35,7 +35,7 @@ fbo must be on VREF at the instant cds_az opens, because Cfb's charge at that in
 
 The switch from fbo to OUT carries the whole output range, 0.35 V to VDD - 0.25 V, and a transmission gate has a dead band in the middle of that range at the slow corner. A gate of a 10 um NMOS and a 20 um PMOS at L = 0.15 um reads 17 kohm at 1.0 V at ss, 1.71 V, -40 C, and under 1.5 kohm below 0.8 V and above 1.1 V (dev run of a dc sweep). The switch sits in series with Cfb inside the feedback loop, so it adds a pole at 1 / (2 pi R Cser), where Cser is Cfb in series with the rest of the S island (about 1.25 pF). At 4 kohm that pole is near 30 MHz, against a track and hold crossover of 5 to 8 MHz, so it costs about 15 degrees where pm_cds_signal has about 90 (slow, landed). The gate is sized at four times that example, so it stays near 4 kohm at slow and under 300 ohm at tt. Its charge injection lands on fbo and OUT, which are driven nodes, so it does not reach the held result.
 
-With the offset stored, ota_cds's own mismatch must leave at most 0.3 mV sigma at OUT. What remains is the offset divided by the open-loop gain, the mismatch of the two switches' injection on S, and the difference between ota_cds's offset during auto-zero and during the hold, where its output sits at another voltage. The development bench `benches/dev/cds_mismatch.py` reruns one offset deck with the kit's mismatch switched off everywhere except inside ota_cds, where a `mismatch_factor` parameter of the subcircuit's own shadows the global one, one fresh ngspice process per seed. At slow, code 32, 20 seeds, it gives a sigma of 0.0184 mV at OUT, with a mean of 0.364 mV and the worst seed at 0.401 mV (dev run on the offset deck of the built cells, extracted integrator). The landed cells, with the offset on OUT, gave 0.81 to 0.92 mV sigma from ota_cds alone. The bench's test shows that the scoped parameter moves a device inside ota_cds and leaves its twin outside unchanged.
+With the offset stored, ota_cds's own mismatch must leave at most 0.3 mV sigma at OUT. What remains is the offset divided by the open-loop gain, the mismatch of the two switches' injection on S, and the difference between ota_cds's offset during auto-zero and during the hold, where its output sits at another voltage. The development bench `benches/dev/cds_mismatch.py` reruns one offset deck with the kit's mismatch switched off everywhere except inside ota_cds, where a `mismatch_factor` parameter of the subcircuit's own shadows the global one, one fresh ngspice process per seed. At slow, code 32, 20 seeds, it gives a sigma of 0.0184 mV at OUT, with a mean of 0.364 mV and the worst seed at 0.401 mV (dev run on the offset deck of the built cells, extracted integrator). The landed cells, with the offset on OUT, gave 0.81 to 0.92 mV sigma from ota_cds alone (Design review, item 23). The bench's test shows that the scoped parameter moves a device inside ota_cds and leaves its twin outside unchanged.
 
 ## Integrating amplifier
 
