@@ -106,9 +106,20 @@ The offset bench reads the second window after reset. Each of its runs writes CL
 
 Benches feed VREF through 100 ohm, IBIAS as a current with 10 Mohm beside it, and CLK through 100 ohm with 2 ns edges, and load OUT with 2 pF. The photodiode is a current, 2 pF, 1 Gohm and a 5 um square sky130_fd_pr__diode_pd2nw_05v5 junction between VPD and IN. The production trim reads OUT at zero and full-scale current at codes 48 and 63, fits 1/Rt as a straight line in the code, and picks the nearest code to 1.00 MOhm (`mazer/trim.py`).
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1, where cds_az opens and freezes V(out_int) - g V(s), the opening of int_in at cycle 32, which freezes V(out_int) - g' V(sum), sample 2, where cds_trk opens and freezes V(out) - g V(s), and the hold, which reads V(out). Each event's quantity is formed in the deck as one node combination, and .noise runs with every switch in the frame timing table's state just before that event. The gains g and g' come from ac runs of the circuit just after the event, so ota_cds's input capacitance is included (g is near 1.75, not (Cs + Cd)/Cfb = 1.2). Slow noise that two events share cancels in the difference, and ota_cds's own slow noise enters once, as its offset does. Where a state has no DC path, a noiseless 100 Mohm bench resistor closes it, far below the sample rate. The sum is referred to the input at 1.00 MOhm. The noise row is missed: 0.4935 nA at 27 C and 0.5239 nA at 85 C against 0.4 nA on the drawn integrator, with the terms in doc/noise.md. The first cut gave 0.544 and 0.5758 nA on this estimate, and the figures of 0.468 and 0.488 nA given for it before came from decks that held int_rst closed, which dropped the photodiode's capacitance from the noise gain. doc/failures.md records the attempts.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1 (cds_az opens), the opening of int_in at cycle 32, sample 2 (cds_trk opens) and the hold, where the ADC reads OUT. Each switch event freezes a charge on an island of capacitors, and the bench estimates that charge from the noise current through the opening switch, with every switch in the frame timing table's state just before the event. An ac run gives each island's capacitance and the charge's gain to OUT. Slow noise that two events share is weighted by the time between them, and ota_cds's own noise, whose offset is stored on Cfb, is weighted over sample 1, sample 2 and the hold, where it cancels at low frequency. The bench fails when the last decade of its sweep holds more than 1% of an event's variance. The sum is referred to the input at 1.00 MOhm. doc/noise.md gives the method, the terms and each group's share, and doc/failures.md the attempts on the row.
 
-The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode at tt, slow and fast.
+## Planted faults
+
+Each planted fault is a patch that sign-off applies to a copy of the project, and each must make the named check fail.
+
+| fault | patch | slip | caught by |
+|---|---|---|---|
+| fault_circuit | tests/faults/ota_cds_nulling_short.patch | ota_cds's nulling resistor drawn at a tenth of its length | pm_cds_reset: 50.1, 48.3, 50.3 and 53.1 deg at tt, slow, fast and fast_rc_high against 55 (pm_cds runs on a patched copy, schematic stage) |
+| fault_circuit_model | tests/faults/cds_feedback_cell_missing.patch | Cfb drawn with four of its five cells | function_typical: 1.259 V at tt against 0.95 to 1.05 V (frame run on a patched copy), and the model's cfb_pf |
+| fault_layout | tests/faults/trim_unit_unwired.patch | one trim unit cell drawn without its via to the bit line | LVS of signoff/integrator.toml |
+| fault_logic | tests/faults/sequencer_shg_late.patch | cds_shg opens on the clock edge where cds_shr closes | sequencer_bench |
+
+The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode, and each folding sink's current against its tail, at the four locked corners.
 
 ## Layout of the repository
 
