@@ -108,6 +108,8 @@ Benches feed VREF through 100 ohm, IBIAS as a current with 10 Mohm beside it, an
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1 (cds_az opens), the opening of int_in at cycle 32, sample 2 (cds_trk opens) and the hold, where the ADC reads OUT. Each switch event freezes a charge on an island of capacitors, and the bench estimates that charge from the noise current through the opening switch, with every switch in the frame timing table's state just before the event. An ac run gives each island's capacitance and the charge's gain to OUT. Slow noise that two events share is weighted by the time between them, and ota_cds's own noise, whose offset is stored on Cfb, is weighted over sample 1, sample 2 and the hold, where it cancels at low frequency. The bench fails when the last decade of its sweep holds more than 1% of an event's variance. The sum is referred to the input at 1.00 MOhm. doc/noise.md gives the method, the terms and each group's share, and doc/failures.md the attempts on the row.
 
+The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode, and each folding sink's current against its tail, at the four locked corners.
+
 ## Planted faults
 
 Each planted fault is a patch that sign-off applies to a copy of the project, and each must make the named check fail.
@@ -118,8 +120,6 @@ Each planted fault is a patch that sign-off applies to a copy of the project, an
 | fault_circuit_model | tests/faults/cds_feedback_cell_missing.patch | Cfb drawn with four of its five cells | function_typical: 1.259 V at tt against 0.95 to 1.05 V (frame run on a patched copy), and the model's cfb_pf |
 | fault_layout | tests/faults/trim_unit_unwired.patch | one trim unit cell drawn without its via to the bit line | LVS of signoff/integrator.toml |
 | fault_logic | tests/faults/sequencer_shg_late.patch | cds_shg opens on the clock edge where cds_shr closes | sequencer_bench |
-
-The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode, and each folding sink's current against its tail, at the four locked corners.
 
 ## Layout of the repository
 
