@@ -7,8 +7,7 @@ The macro is built on SKY130 (sky130A) from nfet_01v8, pfet_01v8, cap_mim_m3_1 a
 ## Block diagram
 
 ```
- IBIAS --> bias --+-- vbp vbpc --> integrator, cds
-                  +-- vbn vbnc --> cds
+ IBIAS --> bias ----- vbp vbpc --> integrator, cds
  photodiode --> IN --> integrator -------- OUT_INT --> cds ------------> OUT --> ADC (2 pF)
                        ota_int, Cf array,               ota_cds, Cs, Cfb, Cd
                        switches, dummies, Cj
