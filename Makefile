@@ -163,6 +163,7 @@ OFFSET_OUT ?= build/offset_slow
 offset-slow: setup
 	signoff sim signoff/mazer_lux.toml offset --corner slow --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	    --out $(OFFSET_OUT)
+	$(PYTHON) -m mazer.offset_spread $(OFFSET_OUT)/spec/values.csv
 
 # Draw the datasheet's plots from a typical frame run, a noise run and the layout
 # PLOTS_OUT moves the runs.
