@@ -46,8 +46,9 @@ def beyond_limit(mean, sigma, limit=LIMIT_MV):
     """The fraction of a normal distribution outside plus and minus the limit."""
     if not sigma > 0:
         raise ReadingError("a normal fit needs a positive sigma")
-    cdf = lambda x: 0.5 * (1 + math.erf((x - mean) / (sigma * math.sqrt(2))))
-    return cdf(-limit) + 1 - cdf(limit)
+    # Take both tails from erfc, which keeps its precision far out
+    scale = sigma * math.sqrt(2)
+    return 0.5 * math.erfc((limit - mean) / scale) + 0.5 * math.erfc((limit + mean) / scale)
 
 
 def spread(values):

@@ -18,11 +18,11 @@ The trimmed code is the model's own production trim at the corner's process and 
 |---|---|---|---|
 | corner | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C |
 | trimmed code | 33 | 21 | 49 |
-| transimpedance at that code | 0.9976 MOhm | 0.9917 MOhm | 0.9995 MOhm |
+| transimpedance at that code | 0.9974 MOhm | 0.9916 MOhm | 0.9992 MOhm |
 | ramp term | 1.484% | 1.538% | 1.321% |
-| nonlinearity, 50 nA to 1 uA | 0.69 ppm FS | 0.37 ppm FS | 1.49 ppm FS |
-| input noise at 27 C | 0.453 nA rms | 0.428 nA rms | 0.486 nA rms |
-| input noise at 85 C | 0.491 nA rms | 0.464 nA rms | 0.526 nA rms |
+| nonlinearity, 50 nA to 1 uA | 2.70 ppm FS | 1.80 ppm FS | 5.13 ppm FS |
+| input noise at 27 C | 0.390 nA rms | 0.363 nA rms | 0.426 nA rms |
+| input noise at 85 C | 0.425 nA rms | 0.396 nA rms | 0.465 nA rms |
 | trimmed yield | 100.0% | 100.0% | 100.0% |
 
 ## Transimpedance against code
@@ -32,18 +32,18 @@ Transimpedance in MOhm at the corner's supply and temperature. The plot marks th
 
 | code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 1.4856 | 1.3208 | 1.6794 |
-| 8 | 1.3281 | 1.1727 | 1.5115 |
-| 16 | 1.2009 | 1.0545 | 1.3743 |
-| 21 | 1.1327 | 0.9917 | 1.2999 |
-| 24 | 1.0959 | 0.9579 | 1.2597 |
-| 32 | 1.0078 | 0.8776 | 1.1630 |
-| 33 | 0.9976 | 0.8683 | 1.1517 |
-| 40 | 0.9328 | 0.8096 | 1.0799 |
-| 48 | 0.8682 | 0.7515 | 1.0080 |
-| 49 | 0.8606 | 0.7447 | 0.9995 |
-| 56 | 0.8119 | 0.7011 | 0.9450 |
-| 63 | 0.7681 | 0.6620 | 0.8956 |
+| 0 | 1.4854 | 1.3208 | 1.6789 |
+| 8 | 1.3279 | 1.1726 | 1.5111 |
+| 16 | 1.2007 | 1.0544 | 1.3739 |
+| 21 | 1.1325 | 0.9916 | 1.2995 |
+| 24 | 1.0957 | 0.9578 | 1.2594 |
+| 32 | 1.0077 | 0.8775 | 1.1627 |
+| 33 | 0.9974 | 0.8682 | 1.1513 |
+| 40 | 0.9326 | 0.8095 | 1.0796 |
+| 48 | 0.8681 | 0.7514 | 1.0077 |
+| 49 | 0.8605 | 0.7446 | 0.9992 |
+| 56 | 0.8118 | 0.7010 | 0.9447 |
+| 63 | 0.7680 | 0.6619 | 0.8954 |
 
 ![transimpedance against code](plots/rt_code.png)
 
@@ -56,17 +56,17 @@ alone. Settling and charge injection, which the transistor benches include, are 
 
 | current | tt | slow | fast |
 |---|---|---|---|
-| 0 nA | 0.00000 V (+0.07 ppm) | 0.00000 V (+0.06 ppm) | 0.00000 V (+0.10 ppm) |
-| 100 nA | 0.09976 V (-0.03 ppm) | 0.09917 V (-0.03 ppm) | 0.09995 V (-0.02 ppm) |
-| 200 nA | 0.19952 V (+0.00 ppm) | 0.19833 V (-0.03 ppm) | 0.19990 V (+0.09 ppm) |
-| 300 nA | 0.29928 V (+0.11 ppm) | 0.29750 V (+0.03 ppm) | 0.29984 V (+0.33 ppm) |
-| 400 nA | 0.39904 V (+0.27 ppm) | 0.39667 V (+0.12 ppm) | 0.39979 V (+0.65 ppm) |
-| 500 nA | 0.49880 V (+0.42 ppm) | 0.49583 V (+0.21 ppm) | 0.49974 V (+0.97 ppm) |
-| 600 nA | 0.59856 V (+0.57 ppm) | 0.59500 V (+0.30 ppm) | 0.59969 V (+1.26 ppm) |
-| 700 nA | 0.69832 V (+0.67 ppm) | 0.69417 V (+0.36 ppm) | 0.69964 V (+1.46 ppm) |
-| 800 nA | 0.79808 V (+0.68 ppm) | 0.79333 V (+0.37 ppm) | 0.79958 V (+1.47 ppm) |
-| 900 nA | 0.89784 V (+0.52 ppm) | 0.89250 V (+0.28 ppm) | 0.89953 V (+1.11 ppm) |
-| 1000 nA | 0.99760 V (+0.00 ppm) | 0.99167 V (+0.00 ppm) | 0.99948 V (+0.00 ppm) |
+| 0 nA | 0.00000 V (+1.99 ppm) | 0.00000 V (+1.19 ppm) | 0.00000 V (+3.48 ppm) |
+| 100 nA | 0.09974 V (-1.32 ppm) | 0.09916 V (-0.76 ppm) | 0.09991 V (-2.36 ppm) |
+| 200 nA | 0.19948 V (-2.56 ppm) | 0.19832 V (-1.38 ppm) | 0.19983 V (-4.75 ppm) |
+| 300 nA | 0.29922 V (-2.60 ppm) | 0.29748 V (-1.23 ppm) | 0.29975 V (-5.12 ppm) |
+| 400 nA | 0.39897 V (-1.94 ppm) | 0.39663 V (-0.67 ppm) | 0.39967 V (-4.26 ppm) |
+| 500 nA | 0.49871 V (-0.90 ppm) | 0.49579 V (+0.10 ppm) | 0.49959 V (-2.74 ppm) |
+| 600 nA | 0.59846 V (+0.23 ppm) | 0.59495 V (+0.88 ppm) | 0.59951 V (-0.96 ppm) |
+| 700 nA | 0.69820 V (+1.23 ppm) | 0.69411 V (+1.51 ppm) | 0.69943 V (+0.69 ppm) |
+| 800 nA | 0.79794 V (+1.81 ppm) | 0.79327 V (+1.80 ppm) | 0.79935 V (+1.82 ppm) |
+| 900 nA | 0.89769 V (+1.60 ppm) | 0.89243 V (+1.46 ppm) | 0.89927 V (+1.88 ppm) |
+| 1000 nA | 0.99743 V (+0.00 ppm) | 0.99159 V (+0.00 ppm) | 0.99919 V (+0.00 ppm) |
 
 ![transfer and nonlinearity](plots/transfer.png)
 
@@ -81,23 +81,23 @@ bench's figure in doc/noise.md is the one the noise row judges.
 
 | term | tt, 27 C | tt, 85 C | slow, 27 C | slow, 85 C | fast, 27 C | fast, 85 C |
 |---|---|---|---|---|---|---|
-| sample 1, kT/C on S | 0.0603 | 0.0658 | 0.0565 | 0.0617 | 0.0653 | 0.0713 |
-| sample 1, kT/C on the photodiode | 0.0903 | 0.0985 | 0.0900 | 0.0982 | 0.0905 | 0.0987 |
-| sample 1, ota_int | 0.1971 | 0.2131 | 0.1854 | 0.2002 | 0.2121 | 0.2291 |
-| sample 1, ota_cds | 0.2041 | 0.2212 | 0.1910 | 0.2069 | 0.2234 | 0.2420 |
-| int_in opening, kT/C on the photodiode | 0.0903 | 0.0985 | 0.0900 | 0.0982 | 0.0905 | 0.0987 |
-| int_in opening, ota_int | 0.1971 | 0.2131 | 0.1854 | 0.2002 | 0.2121 | 0.2291 |
-| sample 2, kT/C on S | 0.0456 | 0.0498 | 0.0431 | 0.0470 | 0.0486 | 0.0531 |
-| sample 2, ota_cds | 0.1939 | 0.2101 | 0.1831 | 0.1983 | 0.2076 | 0.2249 |
-| hold, kT/C on the ADC input | 0.0456 | 0.0498 | 0.0458 | 0.0500 | 0.0456 | 0.0497 |
-| hold, ota_cds | 0.1546 | 0.1675 | 0.1456 | 0.1577 | 0.1664 | 0.1803 |
+| sample 1, kT/C on S | 0.0544 | 0.0593 | 0.0512 | 0.0558 | 0.0584 | 0.0637 |
+| sample 1, kT/C on the photodiode | 0.0905 | 0.0988 | 0.0903 | 0.0985 | 0.0907 | 0.0990 |
+| sample 1, ota_int | 0.1974 | 0.2134 | 0.1857 | 0.2005 | 0.2124 | 0.2295 |
+| sample 1, ota_cds | 0.1319 | 0.1459 | 0.1172 | 0.1300 | 0.1529 | 0.1688 |
+| int_in opening, kT/C on the photodiode | 0.0905 | 0.0988 | 0.0903 | 0.0985 | 0.0907 | 0.0990 |
+| int_in opening, ota_int | 0.1974 | 0.2134 | 0.1857 | 0.2005 | 0.2124 | 0.2295 |
+| sample 2, kT/C on S | 0.0456 | 0.0498 | 0.0431 | 0.0470 | 0.0487 | 0.0531 |
+| sample 2, ota_cds | 0.1446 | 0.1600 | 0.1291 | 0.1431 | 0.1660 | 0.1832 |
+| hold, kT/C on the ADC input | 0.0456 | 0.0498 | 0.0458 | 0.0500 | 0.0456 | 0.0498 |
+| hold, ota_cds | 0.1107 | 0.1225 | 0.0987 | 0.1095 | 0.1275 | 0.1407 |
 | photodiode shunt | 0.0029 | 0.0031 | 0.0029 | 0.0031 | 0.0029 | 0.0031 |
-| total | 0.4527 | 0.4906 | 0.4282 | 0.4637 | 0.4855 | 0.5259 |
+| total | 0.3899 | 0.4255 | 0.3633 | 0.3962 | 0.4263 | 0.4650 |
 
 Photon shot noise is that of the mean current over one window, sqrt(q I / T) with T = 1 us,
 because the window collects I T / q electrons with a Poisson spread. It is 0.400 nA rms at 1 uA
 and grows with the square root of the current. It would equal the circuit's own noise at 27 C (tt) at
-1279 nA.
+949 nA.
 
 ![noise against photon shot noise](plots/noise.png)
 
