@@ -119,20 +119,16 @@ FOLD_HELD = [0.45, 0.4, 0.9, 1.4, 0.6, 1.39]
 FOLD_SCHEDULE = ["0", "0", "500n", "1u", "2u", "1u"]
 
 
-def fold_figures(peaks):
+def fold_figures(peaks, side="high"):
     data = frame_data(FOLD_HELD)
     for node, frame, volts in peaks:
         add_peak(data, node, frame, volts)
     figures = frame_figures(data, FOLD_SCHEDULE, VDD)
-    return figures["fold_int_high_v"], figures["fold_cds_high_v"]
+    return figures[f"fold_int_{side}_v"], figures[f"fold_cds_{side}_v"]
 
 
 def fold_lows(peaks):
-    data = frame_data(FOLD_HELD)
-    for node, frame, volts in peaks:
-        add_peak(data, node, frame, volts)
-    figures = frame_figures(data, FOLD_SCHEDULE, VDD)
-    return figures["fold_int_low_v"], figures["fold_cds_low_v"]
+    return fold_figures(peaks, "low")
 
 
 def test_fold_highs_known_answer():
