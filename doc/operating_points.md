@@ -66,4 +66,15 @@ Each folding sink must carry more than its tail current at the lowest voltage th
 | ota_cds | fold node, mV | 179 | 200 | 154 | 197 |
 | ota_cds | least fold voltage for the tail current, mV | 139 | 157 | 115 | 148 |
 
+The frame bench prints each amplifier's lowest fold voltage over the 0, 500 nA and 1 uA frames (`fold_int_low_v`, `fold_cds_low_v`). The table sets them against the least fold voltages above, from the frame runs of the CI run on the cells as committed with this page (extracted integrator, other blocks schematic).
+
+| amplifier | figure | tt | slow | fast | fast_rc_high |
+|---|---|---|---|---|---|
+| ota_int | lowest fold voltage in the frame, mV | 255 | 266 | 235 | 289 |
+| ota_int | least fold voltage in saturation, mV | 233 | 215 | 243 | 274 |
+| ota_cds | lowest fold voltage in the frame, mV | 125 | 144 | 101 | 145 |
+| ota_cds | least fold voltage for the tail current, mV | 139 | 157 | 115 | 148 |
+
+The rule is not met. ota_cds's fold nodes fall below the voltage at which a sink carries its tail current at every corner, and ota_int's at the fast corner by 8 mV. The lowest points come where a switch edge moves the amplifier's input by a large step: at cycle 9, when fbo leaves OUT for VREF at the start of auto-zero, and at cycle 17, when it joins OUT again, for ota_cds, and at the pedestal's fall at cycle 12 for ota_int. A copy of the frame deck at tt that saves ota_cds's cascode currents shows XM6 falling to 0.29 uA and XM7 to 0.78 uA against about 22 uA at rest, with XM7 under 2 uA for about 10 ns over the run (dev run, extracted integrator), so the steered pair nearly cuts the cascode off during those steps. The held result is unaffected (frame, offset and phase-margin rows of the same CI run), but the rule stands in `signoff/pending` until the sinks carry more current at the lowest fold voltage or the steps are made smaller. More sink current in ota_cds costs supply through its cascodes and loads, about 20 uA for a ratio of 1.6, which the 360 uA row does not have with ota_int as it is.
+
 ota_int's sinks are set by a reference branch of its own (12.6 uA through a fifth of a sink with five times the degeneration), so their ratio follows the tail's mirror of vbp. ota_cds's sinks are resistors whose current is their fold voltage over R, and the fold voltage is set by a replica branch (3.5 uA through a cascode at the main cascodes' density into 9.6 times a sink's resistance), so the ratio follows the resistor corner. ota_cds's tail is drawn at L = 0.7 um against the bias's L = 0.5 um reference, so that its current stays within 4% over the corners.
