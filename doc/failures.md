@@ -152,3 +152,7 @@ The retry of the offset deck hid two faults of the co-simulation rather than a r
 The offset bench is now a command bench (mazer/offset_bench.py) that runs each trim code in a fresh ngspice process, with no `reset` and no retry. Each run writes CLK, RST_N, the eleven switch phases and VALID, and mazer/phase_edges.py checks that each one is at its reset level when RST_N rises and makes its first edge in the direction and at the cycle of the frame timing table, within 0.05 cycle. A run with a missed, late, early or inverted edge fails and prints no figure. The bench still reads the second window after reset. At tt with no mismatch, the first window read up to 2.0 mV away from it and the third within 0.04 mV (offset bench at tt, extracted integrator).
 
 Each run now stops at the held reading of that window (cycle 72) instead of cycle 84, and steps at most 2 ns instead of 0.5 ns. That takes a run at tt from 20.9 to 9.3 s of CPU time and moved offset_mv by at most 0.004 mV and settling_mv by at most 0.002 mV, at tt with no mismatch and in mismatch sample 1 at tt and slow (offset bench against the landed deck's step, extracted integrator). The extremes of the 20-sample runs at tt, slow and fast moved by at most 0.006 mV, and every one of their 180 runs found all twelve first edges within 0.017 cycle of the table.
+
+## Folding sinks under their tail current at the frame's steps
+
+The frame bench's lowest fold voltages show that ota_cds's resistor sinks carry less than the 28 uA tail at the lowest point of every locked corner (125 mV against 139 mV at tt, from the CI run's frame at tt, extracted integrator), and that ota_int's sinks leave saturation for a moment at fast (235 mV against 243 mV). The op_margin bench had shown sink ratios of 1.27 to 1.41 at the operating point, but it holds the amplifiers in unity gain and sees no step. In the frame, fbo's move between OUT and VREF at cycles 9 and 17 steps ota_cds's input by a few hundred millivolts, the pair steers its whole tail into one fold node, and that node's cascode falls to under 1 uA (dev run of the frame at tt saving the cascode currents). A resistor sink's current falls with its fold voltage, so the margin that a transistor sink keeps is not there. No row of the held result moves, and the rule stands in signoff/pending. The fix needs either more sink current, about 20 uA of supply for a ratio of 1.6, or smaller input steps at those edges.
