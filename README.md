@@ -15,27 +15,27 @@ Mazer-Lux is a switched-capacitor transimpedance front end with correlated doubl
 
 The integrator is drawn (layout/, built by `make layout`), and every row that holds it runs on the netlist that Magic extracts from its layout, capacitance only. The bias and the double-sampling stage are schematics. The open items are listed in `signoff/pending`, which CI prints.
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| function_typical | frame.step_1u_v | 0.95 to 1.05 V (tt) | 1.0077 V | 0.8777 V (code 32, not judged) | 1.1630 V (code 32, not judged) |
-| function_corners | frame.step_500n_v | 0.40 to 0.65 V | 0.5038 V | 0.4388 V | 0.5816 V |
-| hold_time | frame.hold_ns | at least 300 ns | 311.2 ns | 308.3 ns | 327.4 ns |
-| transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 0.9975 (code 33) | 1.0036 (code 20) | 1.0002 (code 49) |
-| linearity | linearity.nl_pct_fs | at most 0.3% | 0.0015% | 0.0031% | 0.0020% |
-| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | -1.946 to 2.133 mV | -1.909 to 2.421 mV | -2.072 to 1.907 mV |
-| noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4935 at 27 C, 0.5239 at 85 C (missed) | | |
-| pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 83.6 | 71.0 | 81.0 |
-| pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 102.0 | 110.1 | 96.3 |
-| pm_cds_reset | pm_cds.reset_deg | at least 55 deg | 69.6 | 75.7 | 60.4 |
-| pm_cds_signal | pm_cds.signal_deg | at least 55 deg | 85.1 | 91.9 | 78.5 |
-| supply_current | supply.idd_ua | at most 360 uA | 340.4 uA | | |
-| model_agreement | model.rt_agreement_pct | at most 1% | 0.021% | 0.0003% | 0.020% |
-| trimmed_yield (stretch) | model.yield_pct | at least 99% | 100% | 100% | 100% |
-| sequencer_bench | sequencer_bench.failures | 0 | 0 failures | | |
-| sequencer_reset | sequencer_reset.unknown_outputs | 0 | 0 unknown outputs | | |
-| sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | |
+| row | figure | limit | tt | slow | fast | fast_rc_high |
+|---|---|---|---|---|---|---|
+| function_typical | frame.step_1u_v | 0.95 to 1.05 V (tt) | 1.0080 V | 0.8781 V (code 32, not judged) | 1.1629 V (code 32, not judged) | 0.8786 V (code 32, not judged) |
+| function_corners | frame.step_500n_v | 0.40 to 0.65 V | 0.5040 V | 0.4390 V | 0.5815 V | 0.4392 V |
+| hold_time, hold_time_crossing | frame.hold_ns | at least 300 ns | 358.8 ns | 365.5 ns | 359.8 ns | 328.3 ns |
+| transimpedance | transimpedance.rt_mohm | 0.985 to 1.015 MOhm | 0.9978 (code 33) | 0.9921 (code 21) | 1.0000 (code 49) | 1.0046 (code 20) |
+| linearity | linearity.nl_pct_fs | at most 0.3% | 0.0025% | 0.0187% | 0.0020% | 0.0022% |
+| offset | offset.offset_mv, 20 samples, codes 0, 32 and 63 | -3 to 3 mV | 0.033 to 1.289 mV | 0.076 to 1.061 mV | -0.143 to 1.197 mV | not run there |
+| noise | noise.in_rms_na | at most 0.4 nA (stretch 0.3) | 0.4219 at 27 C, 0.4535 at 85 C (missed) | | | |
+| pm_integrator_reset | pm_integrator.reset_deg | at least 55 deg | 82.7 | 70.4 | 80.7 | 81.7 |
+| pm_integrator_signal | pm_integrator.signal_deg | at least 55 deg | 101.7 | 109.8 | 96.1 | 105.8 |
+| pm_cds_reset | pm_cds.reset_deg | at least 55 deg | 71.3 | 75.2 | 66.8 | 75.6 |
+| pm_cds_signal | pm_cds.signal_deg | at least 55 deg | 90.1 | 94.5 | 85.2 | 91.9 |
+| supply_current | supply.idd_ua | at most 360 uA | 349.6 uA | | | |
+| model_agreement | model.rt_agreement_pct | at most 1% | 0.022% | 0.048% | 0.026% | 0.103% |
+| trimmed_yield (stretch) | model.yield_pct | at least 99% | 100% | 100% | 100% | 100% |
+| sequencer_bench | sequencer_bench.failures | 0 | 0 failures | | | |
+| sequencer_reset | sequencer_reset.unknown_outputs | 0 | 0 unknown outputs | | | |
+| sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | | |
 
-The analog figures come from `signoff sim` runs of each bench at tt, slow and fast on this release, with the integrator extracted from its layout. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, and the reset phase margin of its own row on the extracted netlist (the pm_integrator_reset figures above, from the `signoff sim` runs of that configuration). Its antenna and density rules are not run. The sequencer's figures come from `signoff sim` runs of its three command benches before the integrator was drawn, and the logic has not changed since. The offset ranges are over 20 mismatch samples at each corner, and the other figures have no mismatch. The overload frames of the tt frame run read 1.214, 0.852 and 0.287 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0076 V, so the circuit recovers in one frame. Every amplifier device keeps at least 71 mV out of triode (doc/operating_points.md, schematic). doc/datasheet.md is the user guide, with the electrical table and the plots.
+Every figure above comes from the `signoff run` that `.ci/run` made on a clean clone of this release, with the integrator extracted from its layout and the bias and the double-sampling stage as schematics (signoff labels such rows "schematic", because two blocks have no layout). That run printed `SIGNOFF PASS integrator` and `SIGNOFF OPEN mazer_lux`, open on the noise row alone. It took 14 min 29 s on 8 cores and 84.8 CPU-minutes (4981 s user and 105 s system time of the whole `.ci/run`, from `/usr/bin/time`), against 30 minutes and 150 CPU-minutes. The three planted circuit and logic faults were caught by pm_cds_reset (48.3 deg at slow), function_typical (1.259 V) and sequencer_bench (58 failures), and the layout fault by LVS. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, an area of 45,692 um2, and the reset phase margin of its own row on the extracted netlist. Its antenna and density rules are not run. The offset ranges are over 20 mismatch samples at each of tt, slow and fast, and the other figures have no mismatch. The offset bench's 200-sample run at slow is in doc/offset.md. The frame bench's settle_cycle is 2.26, 2.16, 2.25 and 2.75 at tt, slow, fast and fast_rc_high. The overload frames of the tt frame run read 1.212, 0.850 and 0.282 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0079 V, so the circuit recovers in one frame. Every amplifier device keeps at least 57 mV out of triode (doc/operating_points.md, schematic), but the folding sinks do not carry their tail current at the lowest fold voltage of the frame, which stands in signoff/pending. doc/datasheet.md is the user guide, with the electrical table and the plots.
 
 ## Pins
 
