@@ -59,7 +59,7 @@ A frame is 32 clock cycles (2 us). Cycles are counted from the rising clock edge
 | integrator reset | 8 to 12 | OUT moves towards its baseline |
 | sample 1 | 16 | the integrator's starting level is stored, and the window starts |
 
-Sample OUT while VALID is high, from one clock period after VALID rises until VALID falls, which leaves 250 ns. OUT stays within 0.25 mV of its final value for at least 308 ns before cycle 8 at every locked corner (hold_time row), so it is settled from cycle 3.1 onwards. While RST_N is low the photodiode is parked on VREF, both amplifiers are reset, and VALID is low. After RST_N rises, the first VALID comes after the first whole frame.
+Sample OUT while VALID is high, from one clock period after VALID rises until VALID falls, which leaves 250 ns. OUT stays within 0.25 mV of its final value for at least 328 ns before cycle 8 at every locked corner (hold_time and hold_time_crossing rows), and it enters that band by cycle 2.75 at the latest (settle_cycle of the frame bench). While RST_N is low the photodiode is parked on VREF, both amplifiers are reset, and VALID is low. After RST_N rises, the first VALID comes after the first whole frame.
 
 The frame below comes from the typical frame run on the drawn integrator. It shows three frames at code 32 with 500 nA, 1 uA and 2 uA. The third is an overload, in which OUT_INT clips at ground.
 
@@ -75,55 +75,55 @@ The capacitor corner moves the integration capacitor by up to 20%, so every part
 4. Fit 1/Rt as a straight line in the code through the two points, and pick the code nearest to 1.00 MOhm.
 5. Store the code, and drive TRIM with it from then on.
 
-Both trim codes keep full scale inside the output range at every corner. The fit measures the trim bits against the fixed plates of the same part, so it needs no assumption about their ratio. The procedure refuses readings in which full scale is not above zero, codes whose transimpedance does not fall with the code, and a missing reading. The chosen code is about 20 at the slow corner (capacitors high), 33 at typical and 49 at the fast corner (capacitors low).
+Both trim codes keep full scale inside the output range at every corner. The fit measures the trim bits against the fixed plates of the same part, so it needs no assumption about their ratio. The procedure refuses readings in which full scale is not above zero, codes whose transimpedance does not fall with the code, and a missing reading. The chosen code is about 20 with capacitors high (21 at slow, 20 at fast_rc_high), 33 at typical and 49 at the fast corner (capacitors low).
 
 The model runs the same procedure on 1000 model parts with the spreads of the capacitor corner, the unit-to-plate mismatch, an assumed 0.1% gradient, the amplifier's gain and bandwidth over process, and the tester's reading noise, and then checks each part at both supply and temperature ends.
 
 ## Electrical characteristics
 
-Each figure is the worst over the runs named in its last column, at the locked corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). "Extracted" means the integrator's netlist extracted by Magic from its drawn layout, with the bias and the double-sampling stage as schematics. Every run is a `signoff sim` run of the named bench on this release, and CI repeats them in `signoff run`.
+Each figure is the worst over the runs named in its last column, at the locked corners: tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high), fast (ff, 1.89 V, 85 C, resistors and capacitors low) and fast_rc_high (ff, 1.89 V, 85 C, resistors and capacitors high). "Extracted" means the integrator's netlist extracted by Magic from its drawn layout, with the bias and the double-sampling stage as schematics. Every figure comes from the `signoff run` of CI on this release.
 
 | parameter | condition | min | typ | max | unit | source and run |
 |---|---|---|---|---|---|---|
-| transimpedance after trim | code chosen at 27 C and 1.8 V, then held; 0 and 1 uA | 0.9975 | 1.0002 | 1.0036 | MOhm | extracted, `transimpedance` at tt, fast, slow |
+| transimpedance after trim | code chosen at 27 C and 1.8 V, then held; 0 and 1 uA | 0.9921 | 0.9978 | 1.0046 | MOhm | extracted, `transimpedance` at the four corners |
 | transimpedance, limit | every corner | 0.985 | 1.000 | 1.015 | MOhm | specification |
-| trimmed code | | 20 (slow) | 33 (tt) | 49 (fast) | | extracted, `transimpedance` |
-| step at 1 uA, code 32 | untrimmed | 0.8777 (slow) | 1.0077 (tt) | 1.1630 (fast) | V | extracted, `frame` |
-| step at 500 nA, code 32 | untrimmed | 0.4388 | 0.5038 | 0.5816 | V | extracted, `frame` |
+| trimmed code | | 20 (fast_rc_high) | 33 (tt) | 49 (fast) | | extracted, `transimpedance` |
+| step at 1 uA, code 32 | untrimmed | 0.8781 (slow) | 1.0080 (tt) | 1.1629 (fast) | V | extracted, `frame` |
+| step at 500 nA, code 32 | untrimmed | 0.4390 | 0.5040 | 0.5815 | V | extracted, `frame` |
 | dark baseline on OUT | code 32 | | 0.400 | | V | extracted, `frame` at tt |
-| nonlinearity | 50 nA to 1 uA, endpoint line, trimmed code | | 0.0015 | 0.0031 | % of full scale | extracted, `linearity` |
-| output offset at zero input | 20 mismatch samples, codes 0, 32 and 63 | -2.072 | | 2.421 | mV | extracted, `offset` at tt, slow, fast |
-| input noise per sample | zero input, with the 1 GOhm shunt, tt | | 0.494 (27 C) | 0.524 (85 C) | nA rms | extracted, `noise` estimate at tt; misses the 0.4 nA limit |
-| OUT settled before the next reset | within 0.25 mV | 308.3 (slow) | 311.2 (tt) | 327.4 (fast) | ns | extracted, `frame` |
-| supply current | tt, 1.8 V, 500 kS/s, sequencer as kit cells | | 340.4 | | uA | extracted, `supply` at tt |
-| phase margin, ota_int in reset | | 71.0 (slow) | 83.6 (tt) | | deg | extracted, `pm_integrator` |
-| phase margin, ota_int integrating | | 96.3 (fast) | 102.0 (tt) | | deg | extracted, `pm_integrator` |
-| phase margin, ota_cds in auto-zero | | 60.4 (fast) | 69.6 (tt) | | deg | schematic stage, extracted integrator, `pm_cds` |
-| phase margin, ota_cds in track and hold | | 78.5 (fast) | 85.1 (tt) | | deg | schematic stage, extracted integrator, `pm_cds` |
-| model against transistors | transimpedance at the trimmed code | 0.0003 (slow) | 0.020 (fast) | 0.021 (tt) | % | model from extracted block runs, `model` |
-| trimmed yield, 1000 model parts | within 1.5% at every supply and temperature end | 100 | 100 | | % | model, `model` at tt, slow, fast |
+| nonlinearity | 50 nA to 1 uA, endpoint line, trimmed code | | 0.0025 | 0.0187 (slow) | % of full scale | extracted, `linearity` |
+| output offset at zero input | 20 mismatch samples, codes 0, 32 and 63 | -0.143 | | 1.289 | mV | extracted, `offset` at tt, slow, fast |
+| input noise per sample | zero input, with the 1 GOhm shunt, tt | | 0.422 (27 C) | 0.454 (85 C) | nA rms | extracted, `noise` estimate at tt; misses the 0.4 nA limit |
+| OUT settled before the next reset | within 0.25 mV | 328.3 (fast_rc_high) | 358.8 (tt) | 365.5 (slow) | ns | extracted, `frame` |
+| supply current | tt, 1.8 V, 500 kS/s, sequencer as kit cells | | 349.6 | | uA | extracted, `supply` at tt |
+| phase margin, ota_int in reset | | 70.4 (slow) | 82.7 (tt) | | deg | extracted, `pm_integrator` |
+| phase margin, ota_int integrating | | 96.1 (fast) | 101.7 (tt) | | deg | extracted, `pm_integrator` |
+| phase margin, ota_cds in auto-zero | | 66.8 (fast) | 71.3 (tt) | | deg | schematic stage, extracted integrator, `pm_cds` |
+| phase margin, ota_cds in track and hold | | 85.2 (fast) | 90.1 (tt) | | deg | schematic stage, extracted integrator, `pm_cds` |
+| model against transistors | transimpedance at the trimmed code | 0.022 (tt) | 0.026 (fast) | 0.103 (fast_rc_high) | % | model from extracted block runs, `model` |
+| trimmed yield, 1000 model parts | within 1.5% at every supply and temperature end | 100 | 100 | | % | model, `model` at the four corners |
 
 The step and baseline figures at code 32 are not trimmed and show how far the capacitor corners move the gain before the trim. Only the transimpedance after trim is specified over the corners.
 
 ## Overload
 
-A photocurrent above full scale drives OUT_INT into ground before the end of the window. The held result then falls with the current instead of rising, so a reading cannot tell a strong overload from a weak signal. In the typical frame run on the drawn integrator, 2, 5 and 10 uA read 1.214, 0.852 and 0.287 V above the dark baseline. The frame after an overload reads correctly again (1.0076 V for 1 uA after 10 uA). Keep the photocurrent below 1 uA by choosing the light source's intensity, or check a suspect reading against a shorter exposure. IN rises to at most 1.90 V under a 10 uA overload at the cold corners, because the integrator no longer holds SUM at VREF.
+A photocurrent above full scale drives OUT_INT into ground before the end of the window. The held result then falls with the current instead of rising, so a reading cannot tell a strong overload from a weak signal. In the typical frame run on the drawn integrator, 2, 5 and 10 uA read 1.212, 0.850 and 0.282 V above the dark baseline. The frame after an overload reads correctly again (1.0079 V for 1 uA after 10 uA). Keep the photocurrent below 1 uA by choosing the light source's intensity, or check a suspect reading against a shorter exposure. IN rises to at most 1.90 V under a 10 uA overload at the cold corners, because the integrator no longer holds SUM at VREF.
 
 ## What VREF must supply
 
-Every frame switches charge into and out of VREF: the integrator's reset and pedestal steps, the double-sampling stage's clamp, and the photocurrent while the photodiode is parked. In the typical frame run on the drawn integrator, with VREF driven through 100 ohm, the 1 uA frame drew peaks of 0.39 mA from VREF's source and returned up to 0.27 mA, and moved 1.30 pC into the pin and 2.51 pC out of it in one frame. A dark frame moves 2.27 pC in and 0.93 pC out, and a 10 uA overload frame 0.96 pC in and 11.3 pC out (`scripts/frame_plot.py` on the frame bench's waveform, which prints these figures for each frame that it draws). VREF moves by up to 3.3 mV while OUT is held in the typical frame run, and by 3.9 mV in the fast one (vref_hold_mv of the frame bench). Decouple VREF locally, and keep other loads off it, because a step on VREF during the hold appears on OUT.
+Every frame switches charge into and out of VREF: the integrator's reset and pedestal steps, the double-sampling stage's clamp, and the photocurrent while the photodiode is parked. In the typical frame run on the drawn integrator, with VREF driven through 100 ohm, the 1 uA frame drew peaks of 0.39 mA from VREF's source and returned up to 0.27 mA, and moved 1.30 pC into the pin and 2.51 pC out of it in one frame. A dark frame moves 2.27 pC in and 0.93 pC out, and a 10 uA overload frame 0.96 pC in and 11.3 pC out (`scripts/frame_plot.py` on the frame bench's waveform, which prints these figures for each frame that it draws). VREF moves by up to 4.6 mV while OUT is held in the typical frame run, and by 4.9 mV in the fast and fast_rc_high ones (vref_hold_mv of the frame bench). Decouple VREF locally, and keep other loads off it, because a step on VREF during the hold appears on OUT.
 
 ## Noise
 
-The noise per sample at zero photocurrent, referred to the input and including the photodiode's shunt, is 0.494 nA rms at 27 C and 0.524 nA rms at 85 C (noise bench at tt, extracted integrator). This misses the specification's limit of 0.4 nA, and the row stands open. ngspice has no periodic noise analysis, so the figure is an estimate from .noise runs at the four instants that set the held sample (doc/noise.md).
+The noise per sample at zero photocurrent, referred to the input and including the photodiode's shunt, is 0.422 nA rms at 27 C and 0.454 nA rms at 85 C (noise bench at tt, extracted integrator). This misses the specification's limit of 0.4 nA, and the row stands open. ngspice has no periodic noise analysis, so the figure is an estimate from .noise runs at the four instants that set the held sample (doc/noise.md).
 
 Photon shot noise adds to it. A photocurrent I integrated over the 1 us window carries a charge noise of sqrt(q I T), which is sqrt(q I / T) referred to the input: 0.40 nA rms at 1 uA, 0.13 nA at 100 nA and 0.04 nA at 10 nA. At full scale the shot noise is as large as the circuit's noise, and below about 100 nA the circuit's noise dominates.
 
 | photocurrent | shot noise | circuit noise at 85 C | total | signal-to-noise per sample |
 |---|---|---|---|---|
-| 10 nA | 0.040 nA | 0.524 nA | 0.526 nA | 25.6 dB |
-| 100 nA | 0.127 nA | 0.524 nA | 0.539 nA | 45.4 dB |
-| 1 uA | 0.400 nA | 0.524 nA | 0.660 nA | 63.6 dB |
+| 10 nA | 0.040 nA | 0.454 nA | 0.455 nA | 26.8 dB |
+| 100 nA | 0.127 nA | 0.454 nA | 0.471 nA | 46.5 dB |
+| 1 uA | 0.400 nA | 0.454 nA | 0.605 nA | 64.4 dB |
 
 Averaging N samples improves both terms by sqrt(N) as long as the light is steady.
 
@@ -135,7 +135,7 @@ The model's noise terms below are a simpler estimate (white noise only, no corre
 
 ## Transfer and trim range
 
-The model's transfer at the trimmed code is straight within a few ppm of full scale, and the transistor runs give at most 0.0031% of full scale from 50 nA to 1 uA (`linearity` runs, extracted). The transimpedance against code at each corner shows the range that the trim covers.
+The model's transfer at the trimmed code is straight within a few ppm of full scale, and the transistor runs give at most 0.0187% of full scale from 50 nA to 1 uA, at the slow corner (`linearity` runs, extracted). The transimpedance against code at each corner shows the range that the trim covers.
 
 ![transfer and nonlinearity](plots/transfer.png)
 
