@@ -166,13 +166,16 @@ offset-slow: setup
 	$(PYTHON) -m mazer.offset_spread $(OFFSET_OUT)/spec/values.csv
 
 # Draw the datasheet's plots from a typical frame run, a noise run and the layout
+# A missed row makes signoff sim exit non-zero, so the plots go on when its output is there.
 # PLOTS_OUT moves the runs.
 PLOTS_OUT ?= build/plots
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 plots: setup layout
-	signoff sim signoff/mazer_lux.toml frame --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/frame
-	signoff sim signoff/mazer_lux.toml noise --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/noise
+	signoff sim signoff/mazer_lux.toml frame --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/frame \
+	    || test -s $(PLOTS_OUT)/frame/spec/frame/tt/frame.txt
+	signoff sim signoff/mazer_lux.toml noise --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/noise \
+	    || test -s $(PLOTS_OUT)/noise/spec/values.csv
 	mkdir -p doc/plots
 	PYTHONPATH=. $(PYTHON) scripts/frame_plot.py $(PLOTS_OUT)/frame/spec/frame/tt/frame.txt doc/plots/frame.png \
 	    --start-us 4.32 --frames 3

@@ -111,7 +111,7 @@ A photocurrent above full scale drives OUT_INT into ground before the end of the
 
 ## What VREF must supply
 
-Every frame switches charge into and out of VREF: the integrator's reset and pedestal steps, the double-sampling stage's clamp, and the photocurrent while the photodiode is parked. In the typical frame run on the drawn integrator, with VREF driven through 100 ohm, the 1 uA frame drew peaks of 0.39 mA from VREF's source and returned up to 0.27 mA, and moved 1.30 pC into the pin and 2.51 pC out of it in one frame. A dark frame moves 2.27 pC in and 0.93 pC out, and a 10 uA overload frame 0.96 pC in and 11.3 pC out (`scripts/frame_plot.py` on the frame bench's waveform, which prints these figures for each frame that it draws). VREF moves by up to 4.6 mV while OUT is held in the typical frame run, and by 4.9 mV in the fast and fast_rc_high ones (vref_hold_mv of the frame bench). Decouple VREF locally, and keep other loads off it, because a step on VREF during the hold appears on OUT.
+Every frame switches charge into and out of VREF: the integrator's reset and pedestal steps, the double-sampling stage's clamp, and the photocurrent while the photodiode is parked. In the typical frame run on the drawn integrator, with VREF driven through 100 ohm, the 1 uA frame drew peaks of 0.44 mA from VREF's source and returned up to 0.71 mA, and moved 1.23 pC into the pin and 2.71 pC out of it in one frame. A dark frame moves 2.51 pC in and 1.18 pC out, and a 10 uA overload frame 1.23 pC in and 11.4 pC out (`scripts/frame_plot.py` on the frame bench's waveform, which prints these figures for each frame that it draws). VREF moves by up to 4.6 mV while OUT is held in the typical frame run, and by 4.9 mV in the fast and fast_rc_high ones (vref_hold_mv of the frame bench). Decouple VREF locally, and keep other loads off it, because a step on VREF during the hold appears on OUT.
 
 ## Noise
 
