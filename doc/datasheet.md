@@ -56,8 +56,9 @@ A frame is 32 clock cycles (2 us). Cycles are counted from the rising clock edge
 | sample 2 | 2 | OUT freezes on the new result |
 | VALID rises | 2.5 | OUT is held |
 | VALID falls | 7.5 | OUT stays held until cycle 8 |
-| integrator reset | 8 to 12 | OUT moves towards its baseline |
+| integrator reset and auto-zero | 8 to 16 | OUT sits near VREF while the double-sampling amplifier stores its offset |
 | sample 1 | 16 | the integrator's starting level is stored, and the window starts |
+| tracking | 17 to 32 | OUT follows the integration up from its 0.40 V baseline |
 
 Sample OUT while VALID is high, from one clock period after VALID rises until VALID falls, which leaves 250 ns. OUT stays within 0.25 mV of its final value for at least 328 ns before cycle 8 at every locked corner (hold_time and hold_time_crossing rows), and it enters that band by cycle 2.75 at the latest (settle_cycle of the frame bench). While RST_N is low the photodiode is parked on VREF, both amplifiers are reset, and VALID is low. After RST_N rises, the first VALID comes after the first whole frame.
 
