@@ -92,6 +92,12 @@ Margins from triode in mV at slow (ss, 1.71 V, -40 C), landed and built from the
 | ota_int NMOS cascode (XM6) | 72 | at least 50 (planned) | 0.11 V more degeneration, 0.08 V less sink VDS, 0.03 V less load VSG |
 | ota_int folding sink | 133 | at least 50 (planned) | its VDS is given to the degeneration |
 
+## Next plan
+
+With ota_cds as built, about half of the variance at 85 C comes from ota_cds, mostly through sample 1 and the hold, and the other half from ota_int and the integrator's switches (noise run at tt, per-device spectra without the pairing weights). Both sampled terms are set by an amplifier's noise over its closed-loop bandwidth, so more current helps only where Cc rises with it, and the supply row leaves about 10 uA. The development copies above show that the planned ota_int changes take only 11 to 17% off ota_int's share.
+
+The next plan should therefore narrow the bandwidth at the sampling events instead of raising current. A second Miller capacitor in ota_cds, switched in by cds_shg from cycle 9 to 16.5, would halve the auto-zero bandwidth at sample 1 and be released after cds_az opens, so the track and the hold keep their speed. The auto-zero phase from cycle 9 to 16 then still holds about 18 time constants at 6.7 MHz. By hand this takes about 0.03 mV2 off the variance at 85 C, to about 0.42 nA. The same step in ota_int, with its second capacitor closed through the integration window and released just after int_in opens, would take about another 0.035 mV2, to about 0.375 nA. Each needs a pin on its amplifier, a switch whose charge lands after the event that it serves, and new loop-gain copies for the phase-margin benches. These figures are hand estimates from the per-device spectra of the noise run at tt, and the plan must be reviewed before it is built.
+
 ## Order of work
 
 ota_cds, its replica and the stored offset change schematic blocks only, so they were built and judged first. ota_int's changes move the drawn integrator's devices and pins, and they are to be built together with the new phase and the redrawn integrator, once the plan carries the fixes of its review and a budget that closes the noise row.
