@@ -67,15 +67,13 @@ def paired_variance(freq, psd, delay=None, sign=-1):
     weights the spectrum by 1 - cos(2 pi f delay) = 2 sin^2(pi f delay), the same
     sign by 1 + cos(2 pi f delay). With no partner (delay None) the whole spectrum counts.
     """
-    freq, psd = check_spectrum(freq, psd)
-    plain = float(np.trapezoid(psd, freq))
     if delay is None:
-        return plain
+        return weighted_variance(freq, psd, [])
     if not delay > 0:
         raise ValueError("delay must be positive")
     if sign not in (-1, 1):
         raise ValueError("sign must be +1 or -1")
-    return plain + sign * cosine_integral(freq, psd, delay)
+    return weighted_variance(freq, psd, [(delay, sign)])
 
 
 def weighted_variance(freq, psd, partners):
