@@ -11,6 +11,7 @@
 # make test    runs the Python tests
 # make sequencer-dev   runs the sequencer's development decks in build/dev/sequencer
 # make offset-slow     runs the offset bench with 200 mismatch samples at the slow corner
+# make powerup         runs the first frames after power-up, make acquisition a switched ADC input on OUT
 
 PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -189,3 +190,20 @@ RECORDS_OUT ?= build/records
 records: setup layout
 	signoff sim records/records.toml records --corner tt,slow,fast --samples 0 -j 1 --out $(RECORDS_OUT)
 	$(PYTHON) -m mazer.records --write $(RECORDS_OUT)/spec/records
+
+# Run the first frames after power-up and the switched ADC input, outside sign-off
+# POWERUP_CORNERS and ACQUISITION_CORNERS pick the corners, USAGE_JOBS the parallel runs, USAGE_OUT moves them.
+POWERUP_CORNERS ?= tt,slow,fast
+ACQUISITION_CORNERS ?= tt,slow,fast,fast_rc_high
+USAGE_JOBS ?= 2
+USAGE_OUT ?= build/usage
+
+.PHONY: powerup acquisition
+
+powerup: setup layout
+	signoff sim usage/usage.toml powerup --corner $(POWERUP_CORNERS) --samples 0 -j $(USAGE_JOBS) \
+	    --out $(USAGE_OUT)/powerup
+
+acquisition: setup layout
+	signoff sim usage/usage.toml acquisition --corner $(ACQUISITION_CORNERS) --samples 0 -j $(USAGE_JOBS) \
+	    --out $(USAGE_OUT)/acquisition

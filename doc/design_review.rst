@@ -390,3 +390,9 @@ The stored offset does cancel. The new switches put their charge on fbo and OUT,
      - Add int_slew to each, and state its level while RST_N is low.
      - ``sequencer_reset`` (unknown outputs), ``pm_integrator`` ``reset_deg`` and the noise bench's tests of the event states.
      - Open.
+   * - 46
+     - RST_N released 1 us after the supply ramp: first VALID frame 0.315 V at slow. A switched 2 pF ADC input needs 217 ns.
+     - minor
+     - Datasheet: RST_N low 8 us, acquisition 230 ns.
+     - ``make powerup``, ``make acquisition``.
+     - Covered.

@@ -1,10 +1,12 @@
 """Whole-circuit frame runs for the command benches."""
 
+import re
+import sys
 from pathlib import Path
 
 from mazer import spice
 from mazer.frames import held_frames
-from mazer.readings import table
+from mazer.readings import ReadingError, table
 from mazer.trim import FULL_SCALE_A, TRIM_CODES, TRIM_TEMP, TRIM_VDD, choose_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +16,38 @@ COLUMNS = ["v(out)", "v(valid)", "v(clk)"]
 def inline(path):
     """A project file's text with $ROOT resolved, as signoff does for decks."""
     return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+
+
+def harness(swaps=()):
+    """The bench harness, with each (pattern, line) of swaps replacing exactly one of its lines."""
+    text = inline("benches/lib/harness.spice")
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, lambda match: line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ReadingError(f"the harness has {count} lines matching {pattern}, expected one")
+    return text
+
+
+def circuit(corner, code, swaps=(), params=""):
+    """The corner, the cells and the top cell at a trim code, with the harness and the sequencer.
+
+    params holds .param lines that the harness's swapped lines use.
+    """
+    netlist = corner.netlist if corner.netlist.endswith("\n") else corner.netlist + "\n"
+    return "".join([spice.header_with(corner.header), netlist, inline("cells/mazer_lux.spice"),
+                    f".param code={code}\n", params, harness(swaps), inline("benches/lib/sequencer_cosim.spice")])
+
+
+def control(files, step, done):
+    """A .control block that runs the transient to tstop, writes each {file: columns} and echoes done = 1."""
+    saves = []
+    for columns in files.values():
+        saves.extend(column for column in columns if column not in saves)
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saves), f"tran 0.2n $&tstop 0 {step}"]
+    lines += [f"wrdata {name} " + " ".join(columns) for name, columns in files.items()]
+    lines += [f'echo "{done} = 1"', ".endc", ""]
+    return "\n".join(lines)
 
 
 def photocurrent(schedule):
@@ -73,3 +107,21 @@ def production_trim(corner):
     result = choose_code(readings, FULL_SCALE_A)
     print(f"chosen code {result.code}, predicted {result.predicted_mohm:.4f} MOhm", flush=True)
     return result, readings
+
+
+def trimmed_bench(label, measure, errors=()):
+    """Trim at the corner, print measure(corner, code)'s figures and return the exit status.
+
+    A ReadingError, or one of errors, from the trim or the measurement fails the bench.
+    """
+    corner = spice.Corner()
+    try:
+        result, _ = production_trim(corner)
+        print(f"code = {result.code}", flush=True)
+        found = measure(corner, result.code)
+    except (ReadingError, *errors) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -80,7 +80,7 @@ make check
 
 Both install the Python packages of `requirements.txt`, build the sequencer's co-simulation library and gate-level netlist, and draw the integrator with Magic, all under `build/`. `make check` is the test command that CI runs.
 
-Five more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md, and `make crossings-trimmed` runs the frame bench at one crossing at the code that the production trim chooses there. `make offset-slow` runs the offset bench with 200 mismatch samples at the slow corner (OFFSET_SAMPLES sets another count, OFFSET_JOBS the parallel runs and OFFSET_OUT the run folder).
+Seven more targets run outside sign-off. `make plots` runs a typical frame and the noise bench and redraws the datasheet's frame, signal-to-noise and layout plots (the layout plot needs the klayout module of `$PYTHON_EXE`). `make records` runs the model at tt, slow and fast and rewrites doc/records.md with its plots. `make crossings` runs the crossing corners of doc/crossings.md, and `make crossings-trimmed` runs the frame bench at one crossing at the code that the production trim chooses there. `make offset-slow` runs the offset bench with 200 mismatch samples at the slow corner (OFFSET_SAMPLES sets another count, OFFSET_JOBS the parallel runs and OFFSET_OUT the run folder). `make powerup` and `make acquisition` run the benches of usage/usage.toml, described under Benches.
 
 ## Benches
 
@@ -107,6 +107,8 @@ Benches feed VREF through 100 ohm, IBIAS as a current with 10 Mohm beside it, an
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure is an estimate from .noise. Four events set the held output: sample 1 (cds_az opens), the opening of int_in at cycle 32, sample 2 (cds_trk opens) and the hold, where the ADC reads OUT. Each switch event freezes a charge on an island of capacitors, and the bench estimates that charge from the noise current through the opening switch, with every switch in the frame timing table's state just before the event. An ac run gives each island's capacitance and the charge's gain to OUT. Slow noise that two events share is weighted by the time between them, and ota_cds's own noise, whose offset is stored on Cfb, is weighted over sample 1, sample 2 and the hold, where it cancels at low frequency. The bench fails when the last decade of its sweep holds more than 1% of an event's variance. The sum is referred to the input at 1.00 MOhm. doc/noise.md gives the method, the terms and each group's share, and doc/failures.md the attempts on the row.
 
+Two benches outside sign-off check conditions of use that no row states, each at the code that the production trim chooses at its corner. The power-up bench (`make powerup`) ramps VDD from 0 V in 1 us with no initial condition, with IBIAS, VREF and 500 nA of photocurrent present from the start, and releases RST_N 1, 2, 3, 4, 6 and 8 us after the ramp, each delay in a fresh ngspice process with every phase's first edge checked. It prints the error of each of the first four VALID frames against the fifth, and settled_release_us, the shortest delay from which the first frame of every longer delay is within 0.25 mV. It fails when the last two frames differ by more than 0.25 mV. The acquisition bench (`make acquisition`) replaces the static 2 pF on OUT with a 2 pF sampling capacitor behind a 1 kohm switch, which closes one clock period after VALID rises and opens as VALID falls. Between conversions the capacitor is precharged to 0 V and to VDD in turn, and frames at 0, 1 uA and 500 nA meet each level. The bench prints acquisition_ns, the time from the switch closing until OUT and the capacitor both stay within 0.25 mV of the held value, with OUT's kick and the capacitor's error 100 ns and 150 ns after closing, first the worst over the frames and then each frame's. It fails when the switch is more than 0.05 cycle away from VALID's edges.
+
 The crossing corners that the specification's ranges allow (fast and hot at low supply, and transistors against passives) are run by `make crossings` outside sign-off, and doc/crossings.md records them. doc/operating_points.md gives every amplifier device's margin from triode, and each folding sink's current against its tail, at the four locked corners.
 
 ## Planted faults
@@ -131,6 +133,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, an
 | mazer/ | the model of errors and noise, the production trim, measurement code (line fit, noise integration, frame readings, VREF load) and the command benches |
 | scripts/ | the Yosys-to-SPICE converter of the gate-level sequencer, and the scripts that draw the datasheet's frame, noise and layout plots |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| usage/ | the configuration of the power-up and ADC acquisition benches, run by `make powerup` and `make acquisition` |
 | records/ | the configuration of the model records, run by `make records` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |

@@ -60,7 +60,11 @@ A frame is 32 clock cycles (2 us). Cycles are counted from the rising clock edge
 | sample 1 | 16 | the integrator's starting level is stored, and the window starts |
 | tracking | 17 to 32 | OUT follows the integration up from its 0.40 V baseline |
 
-Sample OUT while VALID is high, from one clock period after VALID rises until VALID falls, which leaves 250 ns. OUT stays within 0.25 mV of its final value for at least 328 ns before cycle 8 at every locked corner (hold_time and hold_time_crossing rows), and it enters that band by cycle 2.75 at the latest (settle_cycle of the frame bench). While RST_N is low the photodiode is parked on VREF, both amplifiers are reset, and VALID is low. After RST_N rises, the first VALID comes after the first whole frame.
+Sample OUT while VALID is high, from one clock period after VALID rises until VALID falls, which leaves 250 ns. OUT stays within 0.25 mV of its final value for at least 328 ns before cycle 8 at every locked corner (hold_time and hold_time_crossing rows), and it enters that band by cycle 2.75 at the latest (settle_cycle of the frame bench).
+
+An ADC that connects a sampling capacitor of up to 2 pF to OUT must acquire for at least 230 ns, starting no earlier than one clock period after VALID rises. A 2 pF capacitor precharged to 0 V or to VDD and connected through 1 kohm kicks OUT by up to 0.88 V, and OUT and the capacitor come within 0.25 mV of the held value at most 217 ns after connecting, at the slow corner (acquisition bench at the four locked corners and the trimmed code, `make acquisition`, extracted integrator).
+
+While RST_N is low the photodiode is parked on VREF, both amplifiers are reset, and VALID is low. After RST_N rises, the first VALID comes after the first whole frame. Hold RST_N low for at least 8 us after VDD and IBIAS have settled. A frame that starts earlier can read wrong while VALID is high. With VDD ramped from 0 V in 1 us and 500 nA of photocurrent, a release 1 us after the ramp gives a first VALID frame of 0.315 V at the slow corner against a settled 0.897 V, because the bias of both amplifiers is still settling. From a release 6 us after the ramp on, the first VALID frame is within 0.25 mV of the settled reading at tt and slow, and from 4 us on at fast (power-up bench at the trimmed code, `make powerup`, extracted integrator).
 
 The frame below comes from the typical frame run on the drawn integrator. It shows three frames at code 32 with 500 nA, 1 uA and 2 uA. The third is an overload, in which OUT_INT clips at ground.
 

@@ -156,3 +156,11 @@ Each run now stops at the held reading of that window (cycle 72) instead of cycl
 ## Folding sinks under their tail current at the frame's steps
 
 The frame bench's lowest fold voltages show that ota_cds's resistor sinks carry less than the 28 uA tail at the lowest point of every locked corner (125 mV against 139 mV at tt, from the CI run's frame at tt, extracted integrator), and that ota_int's sinks leave saturation for a moment at fast (235 mV against 243 mV). The op_margin bench had shown sink ratios of 1.27 to 1.41 at the operating point, but it holds the amplifiers in unity gain and sees no step. In the frame, fbo's move between OUT and VREF at cycles 9 and 17 steps ota_cds's input by a few hundred millivolts, the pair steers its whole tail into one fold node, and that node's cascode falls to under 1 uA (dev run of the frame at tt saving the cascode currents). A resistor sink's current falls with its fold voltage, so the margin that a transistor sink keeps is not there. No row of the held result moves, and the rule stands in signoff/pending. The fix needs either more sink current, about 20 uA of supply for a ratio of 1.6, or smaller input steps at those edges.
+
+## OUT read wrong with VALID high after power-up and into a sampling ADC
+
+Two conditions of use that no bench had run gave wrong readings while VALID was high. Neither breaks a row under the conditions that the specification states, so no circuit was changed, and the datasheet's Frame timing now states both conditions. Every figure below comes from the power-up and acquisition benches of usage/usage.toml (`make powerup` at tt, slow and fast, `make acquisition` at the four locked corners), at the code that the production trim chooses, with the integrator extracted and the bias and the double-sampling stage as schematics.
+
+With VDD ramped from 0 V in 1 us and RST_N released 1 us after the ramp, the first VALID frame of a 500 nA input read 0.002 V at tt, 0.315 V at slow and 0.959 V at fast, against settled readings of 0.899, 0.897 and 0.900 V. At slow the second frame was still 6.3 mV high, and a release after 2 us read 0.002 V. Cause: ota_int's 32 pF MOS capacitor between vbp and VDD lifts vbp with the supply ramp. At release vbp was at 0.937 V at tt and 0.809 V at slow, against 0.813 V and 0.582 V settled, so the PMOS current sources of both amplifiers were starved. The 5 uA bias branch pulls vbp back slowly, and it was within 4 mV of its settled level 3 us after the ramp at tt and within 2 mV 4 us after it at slow. The benches had started every run from an operating point with the supply present. The first frame comes within 0.25 mV of the settled reading from a 6 us release at tt and slow and from 4 us at fast, and it stays at 0.16 to 0.18 mV from there up to 8 us. The datasheet asks for RST_N to stay low at least 8 us after VDD and IBIAS have settled.
+
+With OUT driving a 2 pF sampling capacitor through a 1 kohm switch that closes one clock period after VALID rises, precharged to 0 V or to VDD in turn, OUT was kicked by up to 0.88 V, and OUT and the capacitor came within 0.25 mV of the held value at most 179 ns (fast) to 217 ns (slow) after the switch closed, the longest for a 1 uA frame after a 0 V precharge. An ADC that ended its acquisition 100 ns after connecting read up to 130 mV wrong at slow, and one that ended it at 150 ns up to 10.8 mV wrong. The benches had loaded OUT with a static 2 pF. The datasheet asks for an acquisition of at least 230 ns that starts no earlier than one clock period after VALID rises, which the 250 ns to VALID's fall leaves room for.
