@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from mazer import spice
-from mazer.framedeck import circuit, control, photocurrent, trimmed_bench
+from mazer import framedeck, spice
+from mazer.framedeck import trimmed_bench
 from mazer.frames import HOLD_BAND_V, FrameError, crossings, entry_time
 from mazer.readings import table
 
@@ -28,20 +28,19 @@ SAMPLING_CAP = "2p"
 TOLERANCE_CYCLES = 0.05
 LEAD_S = 1e-9
 PROBES_NS = (100, 150)
-MAX_STEP = "0.5n"
 COLUMNS = ["v(out)", "v(valid)", "v(clk)", "v(adc_sample)", "v(adc_cap)"]
 
 
-def at_cycle(frame, cycle):
+def at_cycle(frame, cycle, after=""):
     """Time of a cycle of a frame, counting the frame that holds the release as frame 0."""
-    return f"{{tcycle8 + ({32 * frame + cycle - 8:g})*tclk}}"
+    return f"{{tcycle8 + ({32 * frame + cycle - 8:g})*tclk{after}}}"
 
 
-def pulses(name, node, windows, high="1"):
-    """PWL source that is high over each (start, end) window, with 1 ns edges."""
+def pulses(name, node, windows):
+    """PWL source that is 1 V over each ((frame, cycle), (frame, cycle)) window, with 1 ns edges."""
     points = ["0 0"]
     for start, end in windows:
-        points.append(f"{start} 0 {start[:-1]} + 1n}} {high} {end} {high} {end[:-1]} + 1n}} 0")
+        points.append(f"{at_cycle(*start)} 0 {at_cycle(*start, ' + 1n')} 1 {at_cycle(*end)} 1 {at_cycle(*end, ' + 1n')} 0")
     return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
 
 
@@ -52,14 +51,13 @@ def adc(schedule=SCHEDULE):
     capacitor is precharged for pulse i to PRECHARGE[i % 2].
     """
     frames = len(schedule)
-    sample = [(at_cycle(index + 1, CLOSE_CYCLE), at_cycle(index + 1, OPEN_CYCLE)) for index in range(frames)]
+    sample = [((index + 1, CLOSE_CYCLE), (index + 1, OPEN_CYCLE)) for index in range(frames)]
     first, last = PRECHARGE_CYCLES
-    precharge = [(at_cycle(index, first), at_cycle(index, last)) for index in range(frames)]
+    precharge = [((index, first), (index, last)) for index in range(frames)]
     levels = [f"0 {LEVELS[PRECHARGE[0]]}"]
     for index in range(1, frames):
         before, after = LEVELS[PRECHARGE[(index - 1) % 2]], LEVELS[PRECHARGE[index % 2]]
-        turn = at_cycle(index, PRECHARGE_TURN)
-        levels.append(f"{turn} {before} {turn[:-1]} + 1n}} {after}")
+        levels.append(f"{at_cycle(index, PRECHARGE_TURN)} {before} {at_cycle(index, PRECHARGE_TURN, ' + 1n')} {after}")
     return "".join([
         "* ADC input, sampled through a switch and precharged between conversions\n",
         "Sadc out adc_cap adc_sample 0 adc_switch\n",
@@ -72,18 +70,10 @@ def adc(schedule=SCHEDULE):
     ])
 
 
-def deck(corner, code, schedule=SCHEDULE, step=MAX_STEP):
+def deck(corner, code, schedule=SCHEDULE):
     """Frames at the trim code with the switched ADC input on OUT."""
-    parts = [
-        f"* Mazer-Lux frames into a switched ADC input at code {code}\n",
-        circuit(corner, code, [(r"^Cadc out 0 2p$", adc(schedule))]),
-        ".param tset={tcycle8 + 2*tclk}\n.param tframe={32*tclk}\n.param tedge=10n\n",
-        photocurrent(schedule),
-        f".csparam tstop={{tcycle8 + ({32 * len(schedule)} + 1)*tclk}}\n\n",
-        control({"acquisition.txt": COLUMNS}, step, "acquisition_done"),
-        ".end\n",
-    ]
-    return "".join(parts)
+    return framedeck.deck(corner, code, schedule, swaps=[(r"^Cadc out 0 2p$", adc(schedule))],
+                          title="Mazer-Lux frames into a switched ADC input", columns=COLUMNS, name="acquisition")
 
 
 def connections(data, vdd, tolerance=TOLERANCE_CYCLES):

@@ -28,25 +28,27 @@ def harness(swaps=()):
     return text
 
 
-def circuit(corner, code, swaps=(), params=""):
+def circuit(corner, code, swaps=(), params="", vdd=None, temp=None):
     """The corner, the cells and the top cell at a trim code, with the harness and the sequencer.
 
-    params holds .param lines that the harness's swapped lines use.
+    params holds .param lines that the harness's swapped lines use, and vdd or temp replace
+    the corner's own.
     """
     netlist = corner.netlist if corner.netlist.endswith("\n") else corner.netlist + "\n"
-    return "".join([spice.header_with(corner.header), netlist, inline("cells/mazer_lux.spice"),
+    return "".join([spice.header_with(corner.header, vdd=vdd, temp=temp), netlist, inline("cells/mazer_lux.spice"),
                     f".param code={code}\n", params, harness(swaps), inline("benches/lib/sequencer_cosim.spice")])
 
 
-def control(files, step, done):
+def control(files, step, done, options=()):
     """A .control block that runs the transient to tstop, writes each {file: columns} and echoes done = 1."""
     saves = []
     for columns in files.values():
         saves.extend(column for column in columns if column not in saves)
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(saves), f"tran 0.2n $&tstop 0 {step}"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"option {option}" for option in options]
+    lines += ["save " + " ".join(saves), f"tran 0.2n $&tstop 0 {step}"]
     lines += [f"wrdata {name} " + " ".join(columns) for name, columns in files.items()]
-    lines += [f'echo "{done} = 1"', ".endc", ""]
+    lines += [f"echo {done} = 1", ".endc", ""]
     return "\n".join(lines)
 
 
@@ -62,25 +64,20 @@ def photocurrent(schedule):
     return "Ipd vpd in pwl(" + "\n+ ".join(points) + ")\n"
 
 
-def deck(corner, code, schedule, vdd=None, temp=None):
-    """A frame deck at the corner, with the trim code and one current per frame."""
+def deck(corner, code, schedule, vdd=None, temp=None, swaps=(), title="Mazer-Lux frames", columns=COLUMNS,
+         name="frames"):
+    """A frame deck at the corner, with the trim code and one current per frame.
+
+    swaps replace harness lines as harness() does, and the run writes columns to name.txt.
+    """
     parts = [
-        f"* Mazer-Lux frames at code {code}\n",
-        corner.header_at(vdd=vdd, temp=temp),
-        corner.netlist,
-        inline("cells/mazer_lux.spice"),
-        f".param code={code}\n",
-        inline("benches/lib/harness.spice"),
-        inline("benches/lib/sequencer_cosim.spice"),
+        f"* {title} at code {code}\n",
+        circuit(corner, code, swaps, vdd=vdd, temp=temp),
         ".param tset={tcycle8 + 2*tclk}\n.param tframe={32*tclk}\n.param tedge=10n\n",
         photocurrent(schedule),
         f".csparam tstop={{tcycle8 + ({32 * len(schedule)} + 1)*tclk}}\n",
-        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n",
-        "option reltol=1e-4\n",
-        "save " + " ".join(COLUMNS) + "\n",
-        "tran 0.2n $&tstop 0 0.5n\n",
-        "wrdata frames.txt " + " ".join(COLUMNS) + "\n",
-        "echo frames_done = 1\n.endc\n.end\n",
+        control({f"{name}.txt": columns}, "0.5n", f"{name}_done", ["reltol=1e-4"]),
+        ".end\n",
     ]
     return "".join(parts)
 
