@@ -396,3 +396,9 @@ The stored offset does cancel. The new switches put their charge on fbo and OUT,
      - Datasheet: RST_N low 8 us, acquisition 230 ns.
      - ``make powerup``, ``make acquisition``.
      - Covered.
+   * - 47
+     - Datasheet: code 48 takes full scale to 1.008 V at fast, above OUT's 1.40 V; VALID rises before OUT settles at fast_rc_high. README: stale settle_cycle figures.
+     - minor
+     - Three sentences corrected.
+     - Model records; CI frame bench.
+     - Covered.

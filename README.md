@@ -99,7 +99,7 @@ Seven more targets run outside sign-off. `make plots` runs a typical frame and t
 | sequencer_reset | rtl/sequencer.sv in Icarus with RST_N held low | unknown_outputs |
 | sequencer_flow | the kit's stock OpenROAD flow on sky130hd at 16 MHz, routed, slow and fast corners with a 5% derate | violations, setup and hold slacks |
 
-The frame bench's settle_cycle is the cycle, in the frame timing table's count, at which OUT enters the 0.25 mV band of its held value for good after sample 2, the latest of the 0, 500 nA and 1 uA frames. A reading taken one clock period after VALID rises (cycle 3.5) is correct only when settle_cycle is at most 3.5, so the frame bench fails above 3.5 after printing its figures. No [[spec]] row judges the figure itself. It is 3.02 at tt, 3.07 at slow, 2.76 at fast and 3.65 at fast_rc_high (frame bench with no mismatch, extracted integrator), and the frame bench therefore fails at fast_rc_high.
+The frame bench's settle_cycle is the cycle, in the frame timing table's count, at which OUT enters the 0.25 mV band of its held value for good after sample 2, the latest of the 0, 500 nA and 1 uA frames. A reading taken one clock period after VALID rises (cycle 3.5) is correct only when settle_cycle is at most 3.5, so the frame bench fails above 3.5 after printing its figures. No [[spec]] row judges the figure itself. It is 2.26 at tt, 2.16 at slow, 2.25 at fast and 2.75 at fast_rc_high (the CI run's frame bench, with no mismatch and the integrator extracted).
 
 The offset bench reads the second window after reset. Each of its runs writes CLK, RST_N, the switch phases and VALID, and the bench fails with no figure when any of them is not at its reset level as RST_N rises, or makes its first edge after release the wrong way or more than 0.05 cycle away from the frame timing table. No run is retried, and no run follows another in the same ngspice session, because the co-simulated sequencer can drop a first edge there.
 

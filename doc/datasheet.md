@@ -27,7 +27,7 @@ The macro is built on SKY130 (sky130A) from nfet_01v8, pfet_01v8, cap_mim_m3_1 a
 | RST_N | input | logic | holds the safe state while low |
 | TRIM[5:0] | input | logic, static | integration capacitor code from the production trim |
 | OUT | output | 0.40 to 1.40 V | held result, for an ADC input of up to 2 pF |
-| VALID | output | logic | high while OUT is held and settled |
+| VALID | output | logic | high while OUT is held; OUT is settled one clock period after VALID rises |
 
 Connect the photodiode's cathode to a quiet rail at 1.0 V, so that the 0.5 V at IN reverse-biases it. The figures below assume a photodiode of 2 pF with 1 GOhm of shunt resistance.
 
@@ -80,7 +80,7 @@ The capacitor corner moves the integration capacitor by up to 20%, so every part
 4. Fit 1/Rt as a straight line in the code through the two points, and pick the code nearest to 1.00 MOhm.
 5. Store the code, and drive TRIM with it from then on.
 
-Both trim codes keep full scale inside the output range at every corner. The fit measures the trim bits against the fixed plates of the same part, so it needs no assumption about their ratio. The procedure refuses readings in which full scale is not above zero, codes whose transimpedance does not fall with the code, and a missing reading. The chosen code is about 20 with capacitors high (21 at slow, 20 at fast_rc_high), 33 at typical and 49 at the fast corner (capacitors low).
+At the fast corner code 48 takes full scale to 1.008 V (model records), so the tester must read OUT up to 1.41 V. The fit measures the trim bits against the fixed plates of the same part, so it needs no assumption about their ratio. The procedure refuses readings in which full scale is not above zero, codes whose transimpedance does not fall with the code, and a missing reading. The chosen code is about 20 with capacitors high (21 at slow, 20 at fast_rc_high), 33 at typical and 49 at the fast corner (capacitors low).
 
 The model runs the same procedure on 1000 model parts with the spreads of the capacitor corner, the unit-to-plate mismatch, an assumed 0.1% gradient, the amplifier's gain and bandwidth over process, and the tester's reading noise, and then checks each part at both supply and temperature ends.
 
