@@ -1,10 +1,11 @@
 """Frame bench at the production trim code."""
 
 import re
+import sys
 
 from mazer import spice
-from mazer.framedeck import ROOT, inline, production_trim
-from mazer.frames import COLUMNS, frame_figures
+from mazer.framedeck import ROOT, inline, trimmed_bench
+from mazer.frames import COLUMNS, FrameError, frame_figures
 from mazer.readings import ReadingError, table
 
 DECK = "benches/frame.sp"
@@ -27,19 +28,17 @@ def at_code(text, code, header, netlist, read=inline):
     return f"{title} at code {code}\n{header}{netlist}{body}"
 
 
-def main():
-    corner = spice.Corner()
-    result, _ = production_trim(corner)
-    print(f"code = {result.code}", flush=True)
-
-    # frame bench at the chosen code
+def measure(corner, code):
+    """Run the committed frame deck at the code and return the frame bench's figures."""
     folder = corner.folder / "frame"
-    text = at_code((ROOT / DECK).read_text(), result.code, corner.header_at(), corner.netlist)
+    text = at_code((ROOT / DECK).read_text(), code, corner.header_at(), corner.netlist)
     spice.run(folder, "frame", text, [])
-    data = table(folder / "frame.txt", COLUMNS)
-    for name, value in frame_figures(data, SCHEDULE, corner.vdd).items():
-        print(f"{name} = {value:.6g}")
+    return frame_figures(table(folder / "frame.txt", COLUMNS), SCHEDULE, corner.vdd)
+
+
+def main():
+    return trimmed_bench("trimmed frame bench", measure, (FrameError,))
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
