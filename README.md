@@ -35,7 +35,7 @@ The integrator is drawn (layout/, built by `make layout`), and every row that ho
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 | 0 unknown outputs | | | |
 | sequencer_flow | violations, setup and hold slack | 0, no negative slack | 0 violations; setup 0.7075 ns and hold 1.3921 ns at the slow Liberty corner, setup 3.4032 ns and hold 0.3022 ns at the fast one | | | |
 
-Every figure above comes from the `signoff run` that `.ci/run` made on a clean clone of this release, with the integrator extracted from its layout and the bias and the double-sampling stage as schematics (signoff labels such rows "schematic", because two blocks have no layout). That run printed `SIGNOFF PASS integrator` and `SIGNOFF OPEN mazer_lux`, open on the noise row alone. It took 20 min 44 s on 8 cores and 119.1 CPU-minutes (7026 s user and 122 s system time of the whole `.ci/run`, from `/usr/bin/time`), against 30 minutes and 150 CPU-minutes. The three planted circuit and logic faults were caught by pm_cds_reset (48.3 deg at slow), function_typical (1.259 V) and sequencer_bench (58 failures), and the layout fault by LVS. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, an area of 45,692 um2, and the reset phase margin of its own row on the extracted netlist. Its antenna and density rules are not run. The offset ranges are over 20 mismatch samples at each of tt, slow and fast, and the other figures have no mismatch. The offset bench's 200-sample run at slow is in doc/offset.md. The frame bench's settle_cycle is 2.26, 2.16, 2.25 and 2.75 at tt, slow, fast and fast_rc_high. The overload frames of the tt frame run read 1.212, 0.850 and 0.282 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0079 V, so the circuit recovers in one frame. Every amplifier device keeps at least 57 mV out of triode (doc/operating_points.md, schematic), but the folding sinks do not carry their tail current at the lowest fold voltage of the frame, which stands in signoff/pending. doc/datasheet.md is the user guide, with the electrical table and the plots.
+Every figure above comes from the `signoff run` that `.ci/run` made on a clean clone of this release, with the integrator extracted from its layout and the bias and the double-sampling stage as schematics (signoff labels such rows "schematic", because two blocks have no layout). That run printed `SIGNOFF PASS integrator` and `SIGNOFF OPEN mazer_lux`, open on the noise row alone. It took 19 min 3 s on 8 cores and 110.7 CPU-minutes (6527 s user and 112 s system time of the whole `.ci/run`, from `/usr/bin/time`), against 30 minutes and 150 CPU-minutes. The three planted circuit and logic faults were caught by pm_cds_reset (48.3 deg at slow), function_typical (1.259 V) and sequencer_bench (58 failures), and the layout fault by LVS. signoff/integrator.toml judges the drawn integrator alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 183 devices and 21 ports, an area of 45,692 um2, and the reset phase margin of its own row on the extracted netlist. Its antenna and density rules are not run. The offset ranges are over 20 mismatch samples at each of tt, slow and fast, and the other figures have no mismatch. The offset bench's 200-sample run at slow is in doc/offset.md. The frame bench's settle_cycle is 2.26, 2.16, 2.25 and 2.75 at tt, slow, fast and fast_rc_high. The overload frames of the tt frame run read 1.212, 0.850 and 0.282 V above dark at 2, 5 and 10 uA, and the 1 uA frame after them reads 1.0079 V, so the circuit recovers in one frame. Every amplifier device keeps at least 57 mV out of triode (doc/operating_points.md, schematic), but the folding sinks do not carry their tail current at the lowest fold voltage of the frame, which stands in signoff/pending. doc/datasheet.md is the user guide, with the electrical table and the plots.
 
 ## Pins
 
